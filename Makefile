@@ -1,0 +1,55 @@
+# ==============================================================================
+# Makefile   Eggmar build, tests and sign-off
+# ==============================================================================
+
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+
+.PHONY: all osdi rtl netlists check test signoff function clean
+
+all: osdi rtl netlists
+
+# ------------------------------------------------------------------------------
+# Build from source
+# ------------------------------------------------------------------------------
+
+osdi: build/osdi/spinvalve.osdi
+
+build/osdi/spinvalve.osdi: bench/sensor/spinvalve.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+rtl: build/rtl/eggmar_seq.vvp
+
+build/rtl/eggmar_seq.vvp: rtl/eggmar_seq.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# The committed array netlist must equal what its generator writes.
+netlists: build/netlists/cap_array.sp
+	cmp build/netlists/cap_array.sp spice/cap_array.sp
+
+build/netlists/cap_array.sp: scripts/gen_cap_array.tcl
+	mkdir -p $(dir $@)
+	tclsh $< $@
+
+# ------------------------------------------------------------------------------
+# Verification
+# ------------------------------------------------------------------------------
+
+check: all
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+	tclsh tests/run_tests.tcl
+
+test:
+	tclsh tests/run_tests.tcl
+
+signoff: all
+	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+# Typical-corner function bench, printing its figures
+function: all
+	signoff sim signoff/eggmar.toml function --corner tt
+
+clean:
+	rm -rf build

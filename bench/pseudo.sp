@@ -1,0 +1,44 @@
+Eggmar pseudo-resistor over the feedback voltage range
+* ==============================================================================
+* pseudo.sp   Pseudo-resistance at its in-circuit bias, reset off
+* ==============================================================================
+* b sits at vocm and a is swept 0.2 V either side. The figure is the least
+* V/I over |V| of 10 mV and more, and the slope at zero.
+
+* supply and bias
+vsupply vdd 0 {vdd}
+xbias vbp vbn vocm vg vdd 0 bias
+
+* resistor under test, reset switch held off
+xres a vocm vg rst vdd 0 pseudo_res
+rrst rst 0 1k
+vdiff a vocm dc 0
+
+.control
+set num_threads=1
+dc vdiff -0.2 0.2 0.005
+let volts = v(a) - v(vocm)
+let amps = -i(vdiff)
+let count = length(volts)
+let least = 1e30
+let index = 0
+while index < count
+  if abs(volts[index]) > 0.0099
+    let ratio = volts[index] / amps[index]
+    if ratio < least
+      let least = ratio
+    end
+  end
+  let index = index + 1
+end
+let middle = floor(count / 2)
+let slope = (volts[middle + 1] - volts[middle - 1]) / (amps[middle + 1] - amps[middle - 1])
+if slope < least
+  let least = slope
+end
+let r_min = least / 1e9
+let r_zero = slope / 1e9
+echo "r_zero_gohm = $&r_zero"
+echo "r_min_gohm = $&r_min"
+.endc
+.end

@@ -1,0 +1,33 @@
+* ==============================================================================
+* pseudo_res.sp   Follower-biased pMOS pseudo-resistor with reset
+* ==============================================================================
+
+.subckt pseudo_res a b vg rst vdd vss
+
+* ------------------------------------------------------------------------------
+* Back-to-back pair
+* ------------------------------------------------------------------------------
+xma  a     drive common common sg13_lv_pmos w=0.6u  l=4u   as=0.204p ad=0.204p ps=1.88u pd=1.88u $ about 1 GOhm per half
+xmb  b     drive common common sg13_lv_pmos w=0.6u  l=4u   as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches xma
+
+* ------------------------------------------------------------------------------
+* Gate follower
+* ------------------------------------------------------------------------------
+* The follower holds drive one gate-source drop below common, so the pair's
+* source-gate voltage does not grow with the signal. Its drain is dropped by
+* xmd, since gate-drain tunnelling in xmf is drawn from common.
+xmf  follow common drive vss sg13_lv_nmos w=2u    l=0.5u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u $ same as replica
+xmd  follow follow vdd   vdd sg13_lv_pmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ about 0.5 V drop
+xms  drive  vg     vss   vss sg13_lv_nmos w=0.15u l=40u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as replica
+
+* ------------------------------------------------------------------------------
+* Reset switch
+* ------------------------------------------------------------------------------
+xsw  a     rst   b      vss    sg13_lv_nmos w=0.5u  l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ below 10 kOhm at slow_cold
+
+* wire estimates
+cwab a     b      0.05f
+cwa  a     vss    0.3f
+cwc  common vss   0.3f
+
+.ends pseudo_res
