@@ -30,6 +30,13 @@ xdut vdd 0 inp inn outp outn clk rst_n vref st_short st_inj ccia
 cload_p outp 0 2p
 cload_n outn 0 2p
 
+* clock generator state for phase 1
+* The phase latch has two stable states, so the operating point is steered to
+* the one that a high clock holds.
+.nodeset v(xdut.xclk.ph1)={vdd} v(xdut.xclk.ph2)=0
+.nodeset v(xdut.xclk.ramp1a)=0 v(xdut.xclk.ramp1b)=0 v(xdut.xclk.late1)={vdd}
+.nodeset v(xdut.xclk.ramp2a)={vdd} v(xdut.xclk.ramp2b)={vdd} v(xdut.xclk.late2)=0
+
 .control
 set num_threads=1
 op

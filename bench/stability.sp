@@ -47,6 +47,13 @@ vprobe_n on drive_n dc 0 ac 0
 iprobe_p 0 drive_p dc 0 ac 0
 iprobe_n 0 drive_n dc 0 ac 0
 
+* clock generator state for phase 1
+* The phase latch has two stable states, so the operating point is steered to
+* the one that a high clock holds.
+.nodeset v(xclk.ph1)={vdd} v(xclk.ph2)=0
+.nodeset v(xclk.ramp1a)=0 v(xclk.ramp1b)=0 v(xclk.late1)={vdd}
+.nodeset v(xclk.ramp2a)={vdd} v(xclk.ramp2b)={vdd} v(xclk.late2)=0
+
 .control
 set num_threads=1
 op

@@ -23,16 +23,22 @@ XNP2  ph2    clkb  late1 vdd vss sg13g2_nor2_1
 * phase 1 delay
 * An RC delay sets the non-overlap, because the passives move by only about 20%
 * over the corners and the cells add a few nanoseconds. The rppd of about
-* 103 kohm and the 386 fF cap_cmim give 24 to 38 ns.
+* 103 kohm and four 100 fF cap_cmim units give 24 to 38 ns.
 XDA1  ramp1a ph1    vdd vss sg13g2_inv_1
 XRD1  ramp1a ramp1b vss rppd w=0.5u l=200u b=0
-XCD1  ramp1b vss    cap_cmim w=16u l=16u
+XCD1a ramp1b vss    cap_cmim w=8.11u l=8.11u
+XCD1b ramp1b vss    cap_cmim w=8.11u l=8.11u
+XCD1c ramp1b vss    cap_cmim w=8.11u l=8.11u
+XCD1d ramp1b vss    cap_cmim w=8.11u l=8.11u
 XDB1  late1  ramp1b vdd vss sg13g2_inv_1
 
 * phase 2 delay
 XDA2  ramp2a ph2    vdd vss sg13g2_inv_1
 XRD2  ramp2a ramp2b vss rppd w=0.5u l=200u b=0
-XCD2  ramp2b vss    cap_cmim w=16u l=16u
+XCD2a ramp2b vss    cap_cmim w=8.11u l=8.11u
+XCD2b ramp2b vss    cap_cmim w=8.11u l=8.11u
+XCD2c ramp2b vss    cap_cmim w=8.11u l=8.11u
+XCD2d ramp2b vss    cap_cmim w=8.11u l=8.11u
 XDB2  late2  ramp2b vdd vss sg13g2_inv_1
 
 * ------------------------------------------------------------------------------
