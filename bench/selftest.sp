@@ -3,31 +3,20 @@ Eggmar self-test sequence with the sequencer in the loop
 * selftest.sp   One self-test sequence run by eggmar_seq
 * ==============================================================================
 * eggmar_seq runs in Icarus through d_cosim, clocked by the chopper clock.
-* start rises at 105 us and is taken at 150 us, st_inj follows 8 cycles later
-* (550 us) and lasts 16 cycles. The output step is read over the last 8
+* start rises at 155 us and is taken at 200 us, st_inj follows 8 cycles later
+* (600 us) and lasts 16 cycles. The output step is read over the last 8
 * injection cycles against the 4 cycles of input short before injection.
 
-.include spice/ccia.sp
-.include bench/sensor/bridge.sp
-
-.param tstop=1400u
+.param trelease=110u
+.param tstop=1450u
 .csparam tstop={tstop}
+.include bench/harness.sp
 
-* supply and references
-vsupply vdd 0 {vdd}
-vref_src vref_in 0 0.1
-rref     vref_in vref 50
-
-* sensor, balanced
+* balanced sensor
 vsignal sig 0 0
-xsensor inp inn sig bridge
 
-* clock, reset, start
-vclk_src   clk_in 0 pulse(0 {vdd} 0 50n 50n 24.95u 50u)
-rclk       clk_in clk 1k
-vrst_src   rst_in 0 pwl(0 0 60u 0 60.05u {vdd})
-rrst       rst_in rst_n 1k
-vstart_src start_in 0 pwl(0 0 105u 0 105.05u {vdd})
+* start
+vstart_src start_in 0 pwl(0 0 155u 0 155.05u {vdd})
 rstart     start_in start 1k
 
 * sequencer
@@ -42,18 +31,12 @@ abridge_out [st_short_d st_inj_d busy_d done_d] [short_out inject_out busy done]
 rshort short_out st_short 1k
 rinject inject_out st_inj 1k
 
-* amplifier and converter load
-xdut vdd 0 inp inn outp outn clk rst_n vref st_short st_inj ccia
-cload_p outp 0 2p
-cload_n outn 0 2p
-
-.options method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(st_short) v(st_inj) v(done)
-tran 20n $&tstop 0 200n
+tran 20n $&tstop 0 200n uic
 meas tran inject_rise when v(st_inj)=0.5 rise=1
 meas tran inject_fall when v(st_inj)=0.5 fall=1
 let inject_us = inject_rise * 1e6

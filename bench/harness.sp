@@ -1,0 +1,32 @@
+* ==============================================================================
+* harness.sp   Supply, clock, reset, sensor and loads for ccia
+* ==============================================================================
+* The including deck drives sig, st_short and st_inj and sets trelease.
+* Every run starts from zero supply with uic, because the operating point of
+* the closed loop has a second solution with the inputs near vdd.
+
+.include spice/ccia.sp
+.include bench/sensor/bridge.sp
+
+.param tramp=10u
+
+* supply ramp and references
+vsupply  vdd 0 pwl(0 0 {tramp} {vdd})
+vref_src vref_in 0 0.1
+rref     vref_in vref 50
+
+* sensor
+xsensor inp inn sig bridge
+
+* clock from 50 us on the 25 us edge grid, reset
+vclk_src clk_in 0 pulse(0 {vdd} 50u 50n 50n 24.95u 50u)
+rclk     clk_in clk 1k
+vrst_src rst_in 0 pwl(0 0 {trelease} 0 {trelease + 50n} {vdd})
+rrst     rst_in rst_n 1k
+
+* amplifier and converter load
+xdut vdd 0 inp inn outp outn clk rst_n vref st_short st_inj ccia
+cload_p outp 0 2p
+cload_n outn 0 2p
+
+.options method=gear reltol=1e-4
