@@ -5,7 +5,7 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all osdi rtl netlists check test signoff function clean
+.PHONY: all osdi rtl netlists check test signoff function plots clean
 
 all: osdi rtl netlists
 
@@ -50,6 +50,11 @@ signoff: all
 # Typical-corner function bench, printing its figures
 function: all
 	signoff sim signoff/eggmar.toml function --corner tt
+
+# Datasheet plot, outside CI
+plots: all
+	signoff sim signoff/eggmar.toml function --corner tt --out build/signoff/plots
+	gnuplot -e "data='build/signoff/plots/spec/function/tt/function.dat'; output='doc/img/function_tt.png'; label='Function bench, tt, schematic: 2 mV peak at 1 kHz'" scripts/plot_output.gp
 
 clean:
 	rm -rf build

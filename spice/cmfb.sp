@@ -28,10 +28,11 @@ XMb2    vss   vocm  sb    sb    sg13_lv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps
 * ------------------------------------------------------------------------------
 * Output diode
 * ------------------------------------------------------------------------------
-* One OTA load unit at 1 uA. The OTA puts two such units under cmc, so the
-* correction range is 0 to 4 uA per side around the 2 uA nominal.
+* One OTA cmc unit at 1 uA. The OTA puts two such units under cmc, so the
+* correction range is 0 to 4 uA per side around the 2 uA nominal. The unit
+* is short to keep the gate area on cmc small.
 
-XMd     cmc   cmc   vss   vss   sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMd     cmc   cmc   vss   vss   sg13_lv_nmos w=1.2u l=1.2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * ------------------------------------------------------------------------------
 * Wire estimates

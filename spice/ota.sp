@@ -16,18 +16,43 @@ XMtail  tail  vbp   vdd   vdd   sg13_lv_pmos w=160u l=2u ng=40 as=31.6p  ad=30.4
 * input pair, 700 um2 each for 1/f, weak inversion at 20 uA
 * Fingers stay at 8.75 um because the model loses current per width above
 * about 17 um per finger, which would break the replica density below.
-XM1     x1    inp   tail  tail  sg13_lv_pmos w=700u l=1u ng=80 as=135.6p ad=133p   ps=748.5u pd=730.4u
-XM2     x2    inn   tail  tail  sg13_lv_pmos w=700u l=1u ng=80 as=135.6p ad=133p   ps=748.5u pd=730.4u
+XM1     d1    inp   tail  tail  sg13_lv_pmos w=700u l=1u ng=80 as=135.6p ad=133p   ps=748.5u pd=730.4u
+XM2     d2    inn   tail  tail  sg13_lv_pmos w=700u l=1u ng=80 as=135.6p ad=133p   ps=748.5u pd=730.4u
 
-* loads, 18 fixed units and 2 units under cmc (gm ratio about 0.4)
-XM3a    x1    nb    vss   vss   sg13_lv_nmos w=18u  l=4u ng=18 as=3.72p  ad=3.42p  ps=27.44u pd=24.84u
-XM4a    x2    nb    vss   vss   sg13_lv_nmos w=18u  l=4u ng=18 as=3.72p  ad=3.42p  ps=27.44u pd=24.84u
-XM3b    x1    cmc   vss   vss   sg13_lv_nmos w=2u   l=4u ng=2  as=0.68p  ad=0.38p  ps=5.36u  pd=2.76u
-XM4b    x2    cmc   vss   vss   sg13_lv_nmos w=2u   l=4u ng=2  as=0.68p  ad=0.38p  ps=5.36u  pd=2.76u
+* input cascodes, gate at vss
+* The source-gate voltage holds d1 and d2 about 0.2 V above x1 and x2, so
+* the input gate-drain overlap sees no first-stage gain. Keep the width. A
+* wider cascode drives the input devices deeper into saturation, and the
+* common-mode loop in reset then loses about 10 degrees through the tail.
+XMc1    x1    vss   d1    vdd   sg13_lv_pmos w=28u  l=1u ng=4  as=7.42p  ad=5.32p  ps=44.12u pd=29.52u
+XMc2    x2    vss   d2    vdd   sg13_lv_pmos w=28u  l=1u ng=4  as=7.42p  ad=5.32p  ps=44.12u pd=29.52u
 
-* load bias, one 1 uA unit into a load-unit diode
+* load cascodes, weak inversion for low saturation voltage
+XMc3    x1    ncas  y1    vss   sg13_lv_nmos w=100u l=1u ng=20 as=20.5p  ad=19p    ps=118.2u pd=107.6u
+XMc4    x2    ncas  y2    vss   sg13_lv_nmos w=100u l=1u ng=20 as=20.5p  ad=19p    ps=118.2u pd=107.6u
+
+* loads, 35 half units at nb and 2 units under cmc
+* W/L = 1 per uA keeps the saturation voltage near 0.13 V. The nb loads are
+* long for 1/f. The cmc units stay small to keep the cmfb pole high.
+XM3a    y1    nb    vss   vss   sg13_lv_nmos w=140u l=8u ng=35 as=27.2p  ad=27.2p  ps=157.6u pd=157.6u
+XM4a    y2    nb    vss   vss   sg13_lv_nmos w=140u l=8u ng=35 as=27.2p  ad=27.2p  ps=157.6u pd=157.6u
+XM3b    y1    cmc   vss   vss   sg13_lv_nmos w=2.4u l=1.2u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u
+XM4b    y2    cmc   vss   vss   sg13_lv_nmos w=2.4u l=1.2u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u
+
+* load bias, one 1 uA unit into two half units
+* The diode is cascoded like the loads, so its drain sits at the load drain
+* voltage and the 17.5 uA share holds at every corner.
 XMbt    nb    vbp   vdd   vdd   sg13_lv_pmos w=4u   l=2u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XMnb    nb    nb    vss   vss   sg13_lv_nmos w=1u   l=4u ng=1  as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMcn    nb    ncas  ynb   vss   sg13_lv_nmos w=5u   l=1u ng=1  as=1.7p   ad=1.7p   ps=10.68u pd=10.68u
+XMnb    ynb   nb    vss   vss   sg13_lv_nmos w=8u   l=8u ng=2  as=2.72p  ad=1.52p  ps=17.36u pd=8.76u
+
+* cascode bias, 0.5 uA
+* Mcr has the load-cascode density, so y1 and y2 follow the gate-source
+* voltage of the wide diode Mlr. That voltage falls with the nMOS threshold,
+* as the driver gate voltage at x1 does.
+XMbc    ncas  vbp   vdd   vdd   sg13_lv_pmos w=2u   l=2u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XMcr    ncas  ncas  yr    vss   sg13_lv_nmos w=2.5u l=1u ng=1  as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
+XMlr    yr    yr    vss   vss   sg13_lv_nmos w=8u   l=8u ng=1  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 
 * ------------------------------------------------------------------------------
 * Gate-leakage cancellation
@@ -61,7 +86,7 @@ XMsn    vss   s0    inn   vdd   sg13_lv_pmos w=164u l=1u ng=41 as=31.76p ad=31.7
 * Second stage
 * ------------------------------------------------------------------------------
 
-* drivers, load-unit density so x1 and x2 sit near nb
+* drivers, 1 uA per 1u/4u unit
 XM6     outp  x1    vss   vss   sg13_lv_nmos w=8u   l=4u ng=8  as=1.82p  ad=1.52p  ps=13.64u pd=11.04u
 XM7     outn  x2    vss   vss   sg13_lv_nmos w=8u   l=4u ng=8  as=1.82p  ad=1.52p  ps=13.64u pd=11.04u
 
@@ -72,11 +97,12 @@ XM9     outn  vbp   vdd   vdd   sg13_lv_pmos w=32u  l=2u ng=8  as=7.28p  ad=6.08
 * ------------------------------------------------------------------------------
 * Miller compensation
 * ------------------------------------------------------------------------------
-* Rz is about 57 kOhm, well above 1/gm6. The zero then lands near the second
-* pole, which the common-mode loop needs for its phase margin.
+* Rz is about 77 kOhm, well above 1/gm6. The zero then lands near the second
+* pole, which the common-mode loop needs for its phase margin. A longer Rz
+* helps the loop in reset but costs margin in normal operation.
 
-XRzp    x1    zp    vss   rppd w=0.5u l=140u b=0
-XRzn    x2    zn    vss   rppd w=0.5u l=140u b=0
+XRzp    x1    zp    vss   rppd w=0.5u l=190u b=0
+XRzn    x2    zn    vss   rppd w=0.5u l=190u b=0
 
 XCcp0   zp    outp  cap_cmim w=8.11u l=8.11u
 XCcp1   zp    outp  cap_cmim w=8.11u l=8.11u
@@ -118,6 +144,11 @@ Cw_x1   x1    vss   20f
 Cw_x2   x2    vss   20f
 Cw_inp  inp   vss   10f
 Cw_inn  inn   vss   10f
+Cw_d1   d1    vss   10f
+Cw_d2   d2    vss   10f
+Cw_y1   y1    vss   10f
+Cw_y2   y2    vss   10f
+Cw_ncas ncas  vss   5f
 Cw_s0   s0    vss   5f
 
 .ends ota

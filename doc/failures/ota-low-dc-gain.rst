@@ -24,8 +24,10 @@ first-stage node capacitance.
 3. Fix
 ------
 
-Not fixed. The first-stage node sits at the driver gate-source voltage
-(0.31 V to 0.42 V), which leaves no room for a cascoded nMOS load with the
-present driver. The remaining options are a narrower driver to raise that
-node and cascode the loads, or a cross-coupled pair at the first-stage
-outputs to cancel part of the load conductance.
+Both sides of the first stage are cascoded: pMOS cascodes with the gate at
+vss above the input devices and nMOS cascodes on the loads, biased from a
+0.5 uA branch that follows the nMOS threshold. The loads moved to W/L = 1
+per uA (saturation voltage near 0.13 V) and l = 8 um for 1/f. The open-loop
+gain is now 92 dB at tt, 90 dB at slow_cold and 94 dB at mos_ff, 0 C, 1.08
+V. It stays below target at fast_hot (84 dB) and at mos_ss, 85 C, 1.08 V
+(71 dB), where the stack runs out of headroom (ota-cascode-headroom.rst).
