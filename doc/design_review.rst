@@ -71,7 +71,8 @@ in doc/.
    * - DR-6
      - A load gm ratio of 0.25 and 86 dB of DC gain cannot both hold.
      - blocks selftest
-     - Load gm ratio near 0.5, long-channel second-stage drivers.
+     - Load gm ratio near 0.5. Long channels alone gave 67 dB to 69 dB in this
+       kit, so the first stage is cascoded on both sides (84 dB to 92 dB).
      - selftest and gain benches at every corner
    * - DR-7
      - The common-mode loop crosses above the second pole.
@@ -108,7 +109,8 @@ in doc/.
      - blocks function
      - In reset the OTA shorts its two outputs and its two first-stage outputs,
        so only the common-mode loop runs.
-     - function bench (reset release at every corner)
+     - stability_reset bench (reset_cm_pm_deg) and function bench at every
+       corner
    * - R2-3
      - A pMOS with a fixed gate falls from GOhm to tens of MOhm at 0.2 V, 85 C.
      - blocks pseudo_resistance
@@ -116,12 +118,15 @@ in doc/.
        that node through a replica-biased follower.
      - pseudo bench at every corner
 
-3. Gate leakage
-===============
+3. Findings from simulation
+===========================
 
-The sg13_lv models carry gate tunnelling current. A 600 um2 input pMOS at the
-input pair's bias pushes about 0.12 nA out of its gate at tt and 0.36 nA at
-fast_hot, more than any resistance of 1 GOhm or above can carry without
-moving the input by hundreds of millivolts. The OTA therefore sinks a replica
-of that current at each input, and the pseudo-resistor carries only the
-residual.
+Two faults of the plan showed up only in simulation. The sg13_lv models carry
+gate tunnelling current, and a 700 um2 input pMOS at the input pair's bias
+pushes 0.04 nA (slow_cold) to 0.33 nA (fast_hot) out of its gate. That is
+more than a resistance of 1 GOhm or above can carry without moving the input
+by hundreds of millivolts, so a servo in the OTA sinks a replica of it at
+each input and the pseudo-resistor carries only the residual (input_shift
+row). The input pair's gate-drain overlap, about 0.2 pF, was multiplied by a
+first-stage gain of 80 and doubled the input capacitance, which halved the
+loop gain. Cascodes on the input devices removed it (doc/failures).
