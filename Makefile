@@ -39,6 +39,8 @@ build/netlists/cap_array.sp: scripts/gen_cap_array.tcl
 
 check: all
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep .
 	tclsh tests/run_tests.tcl
 
 test:

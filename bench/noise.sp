@@ -7,35 +7,10 @@ Eggmar input noise at 20 kHz, choppers held in phase 1
 * estimate. The sensor's Hooge noise is left out (hooge=0) because it lies at
 * base band in operation; the bridge resistors stay in as source impedance.
 
-.include spice/ccia.sp
-.include bench/sensor/bridge.sp
+.include bench/held.sp
 
-* supply and references
-vsupply vdd 0 {vdd}
-vref_src vref_in 0 0.1
-rref     vref_in vref 50
-
-* sensor
+* sensor signal
 vsignal sig 0 dc 0 ac 1
-xsensor inp inn sig bridge hooge=0
-
-* clock held high, reset released
-rclk     clk vdd 1k
-rrst     rst_n vdd 1k
-rshort   st_short 0 1k
-rinject  st_inj 0 1k
-
-* amplifier and converter load
-xdut vdd 0 inp inn outp outn clk rst_n vref st_short st_inj ccia
-cload_p outp 0 2p
-cload_n outn 0 2p
-
-* clock generator state for phase 1
-* The phase latch has two stable states, so the operating point is steered to
-* the one that a high clock holds.
-.nodeset v(xdut.xclk.ph1)={vdd} v(xdut.xclk.ph2)=0
-.nodeset v(xdut.xclk.ramp1a)=0 v(xdut.xclk.ramp1b)=0 v(xdut.xclk.late1)={vdd}
-.nodeset v(xdut.xclk.ramp2a)={vdd} v(xdut.xclk.ramp2b)={vdd} v(xdut.xclk.late2)=0
 
 .control
 set num_threads=1

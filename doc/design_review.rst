@@ -46,7 +46,8 @@ in doc/.
      - Gate-biased pMOS pseudo-resistors held at 1 to 3 GOhm by a replica in
        bias, and the input pair's gate current sunk at each input by a replica
        mirror in the OTA (section 3).
-     - pseudo bench at every corner, function (input_shift_mv)
+     - pseudo bench at every corner, function (input_shift_mv), headroom
+       (op_shift_mv, open in signoff/pending)
    * - DR-3
      - After power-up the OTA inputs sit where charge put them and recover over
        milliseconds to hours.
@@ -89,7 +90,8 @@ in doc/.
      - vocm had two values and the headroom ceiling was 0.08 V too high.
      - degrades margin
      - vocm is 0.3 of the supply.
-     - function (input_shift_mv) at every corner
+     - function (input_shift_mv) and headroom (least_margin_mv, open in
+       signoff/pending) at every corner
    * - DR-10
      - Unit capacitor mismatch is 0.52% at 3 sigma, not 0.3%.
      - degrades self-test margin

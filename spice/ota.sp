@@ -31,11 +31,14 @@ XMc2    x2    vss   d2    vdd   sg13_lv_pmos w=28u  l=1u ng=4  as=7.42p  ad=5.32
 XMc3    x1    ncas  y1    vss   sg13_lv_nmos w=100u l=1u ng=20 as=20.5p  ad=19p    ps=118.2u pd=107.6u
 XMc4    x2    ncas  y2    vss   sg13_lv_nmos w=100u l=1u ng=20 as=20.5p  ad=19p    ps=118.2u pd=107.6u
 
-* loads, 35 half units at nb and 2 units under cmc
+* loads, 36 half units at nb and 2 units under cmc
 * W/L = 1 per uA keeps the saturation voltage near 0.13 V. The nb loads are
 * long for 1/f. The cmc units stay small to keep the cmfb pole high.
-XM3a    y1    nb    vss   vss   sg13_lv_nmos w=140u l=8u ng=35 as=27.2p  ad=27.2p  ps=157.6u pd=157.6u
-XM4a    y2    nb    vss   vss   sg13_lv_nmos w=140u l=8u ng=35 as=27.2p  ad=27.2p  ps=157.6u pd=157.6u
+* The 18 uA share leaves the cmc units their nominal 2 uA. With 17.5 uA the
+* outputs sat 25 mV below vocm, reset then left the inputs there, and the
+* input pair ran out of saturation at fast_hot while the inputs recovered.
+XM3a    y1    nb    vss   vss   sg13_lv_nmos w=144u l=8u ng=36 as=28.56p ad=27.36p ps=166.28u pd=157.68u
+XM4a    y2    nb    vss   vss   sg13_lv_nmos w=144u l=8u ng=36 as=28.56p ad=27.36p ps=166.28u pd=157.68u
 XM3b    y1    cmc   vss   vss   sg13_lv_nmos w=2.4u l=1.2u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u
 XM4b    y2    cmc   vss   vss   sg13_lv_nmos w=2.4u l=1.2u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u
 

@@ -24,9 +24,11 @@ output common mode by about 60 mV.
 
 The nb diode is cascoded by Mcn, which has the load-cascode current density
 and the same gate, so its drain sits at the load drain voltage. The fixed
-loads use half units (35 of them, 17.5 uA) because 18 units then left the
-output common mode 30 mV to 40 mV high. The remaining error is listed below
-(scratch bench, input common mode set through 1.5 GOhm).
+loads were first set to 35 half units (17.5 uA), because 18 units left the
+output common mode 30 mV to 40 mV high in the scratch bench below (input
+common mode set through 1.5 GOhm). In the whole circuit that share left the
+outputs low in reset, and the loads are now 36 half units
+(ota-input-pair-after-reset.rst).
 
 ===========  =========  ======================
 Corner       vocm (V)   Output common mode (V)
