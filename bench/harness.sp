@@ -13,7 +13,10 @@
 * supply ramp and references
 vsupply  vdd 0 pwl(0 0 {tramp} {vdd})
 vref_src vref_in 0 0.1
-rref     vref_in vref 50
+* The reference is decoupled as on a board. A bare 50 Ohm source into a few
+* femtofarads of pin made a picosecond node that stalled the time step.
+rref     vref_in vref 1k
+cref     vref 0 10p
 
 * sensor
 xsensor inp inn sig bridge
@@ -29,4 +32,8 @@ xdut vdd 0 inp inn outp outn clk rst_n vref st_short st_inj ccia
 cload_p outp 0 2p
 cload_n outn 0 2p
 
-.options method=gear reltol=1e-4
+* solver
+* A mismatch sample stalled the time step at a chopper edge. A 1 TOhm shunt
+* on every node cured it and draws at most 1.3 pA, below the leakage currents
+* that these benches resolve.
+.options method=gear reltol=1e-4 rshunt=1e12

@@ -9,7 +9,8 @@
 * supply and references
 vsupply vdd 0 {vdd}
 vref_src vref_in 0 0.1
-rref     vref_in vref 50
+rref     vref_in vref 1k
+cref     vref 0 10p
 
 * sensor, Hooge noise left out
 xsensor inp inn sig bridge hooge=0

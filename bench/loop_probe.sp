@@ -10,7 +10,8 @@
 * supply and references
 vsupply vdd 0 {vdd}
 vref_src vref_in 0 0.1
-rref     vref_in vref 50
+rref     vref_in vref 1k
+cref     vref 0 10p
 
 * sensor
 vsignal sig 0 0
