@@ -31,7 +31,29 @@ SystemVerilog sequencer eggmar_seq.
 
 ## Results
 
-RESULTS_TABLE
+The table below gives the worst value of every row over tt, slow_cold and fast_hot, from `signoff run signoff/eggmar.toml` on the schematic (transistor netlists with estimated junction areas and wire loads, no extracted layout), last line SIGNOFF OPEN. Rows that are missed or not built stand in signoff/pending.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Closed-loop gain, 2 mV peak, 200 Hz to 2 kHz | 39.5 to 40.5 dB | 39.86 dB | fast_hot, 2 kHz | met |
+| Whole circuit from power-up, 1 kHz (tt) | 39.5 to 40.5 dB | 39.98 dB | tt | met |
+| Whole circuit from power-up, 1 kHz | 39.5 to 40.5 dB | 39.89 dB | fast_hot | met |
+| Input noise at 20 kHz, times 1.11 (estimate) | at most 25 nV/rtHz | 54.4 nV/rtHz | fast_hot (25.6 at tt) | missed |
+| Residual input offset, mean and 3 sigma, 30 samples | within 100 uV | 4.6 uV | tt | met |
+| Differential phase margin, choppers held | at least 55 deg | 97.6 deg | fast_hot | met |
+| Common-mode phase margin | at least 45 deg | 77.7 deg | fast_hot | met |
+| Common-mode phase margin in reset | at least 45 deg | 55.3 deg | fast_hot | met |
+| Self-test output | 97 to 103 mV | 98.8 mV | fast_hot | met |
+| Supply power at 1.2 V, tt | at most 100 uW | 78.7 uW | tt | met |
+| Pseudo-resistance over +/-0.2 V | at least 1 GOhm | 1.56 GOhm | fast_hot | met |
+| Bias reference current after 1 us and 1 ms ramps | at least 1 uA | 1.50 uA | slow_cold | met |
+| Bias settling after full supply | at most 50 us | 0.68 us | slow_cold | met |
+| Input common mode minus vocm, 490 us after release | within 60 mV | 43 mV | fast_hot | met |
+| Input common mode minus vocm, operating point | within 60 mV | 133 mV | tt | missed |
+| Least saturation margin, OTA signal path | at least 50 mV | -1 mV | fast_hot | missed |
+| THD at 400 Hz (model, stretch) | at most -60 dBc | not built |  | open |
+| Model gain against transistors at 1 kHz | within 0.2 dB | not built |  | open |
+| Sequencer bench, reset test, flow | 0 failures, 0 unknowns, no violation or negative slack | not built |  | open |
 
 ## Commands
 
