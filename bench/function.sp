@@ -15,6 +15,8 @@ Eggmar whole circuit from power-up, 1 kHz bead signal
 .csparam tend={tread + 1/fsig}
 .csparam tstop={tstop}
 .csparam supply={vdd}
+.csparam signal_frequency={fsig}
+.csparam amplitude={ain}
 .include bench/harness.sp
 
 * sensor, 1 kHz bead signal
@@ -28,20 +30,21 @@ rinject st_inj 0 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) i(vsupply) v(xdut.xp) v(xdut.xn) v(xdut.vocm)
+save v(outp) v(outn) i(vsupply) v(xdut.xloop.xp) v(xdut.xloop.xn) v(xdut.xloop.vocm)
 tran 20n $&tstop 0 200n uic
 
 meas tran supply_current avg i(vsupply) from=$&tread to=$&tend
 let power = -supply_current * supply * 1e6
 echo "power_uw = $&power"
 
-meas tran input_p find v(xdut.xp) at=$&tread
-meas tran input_n find v(xdut.xn) at=$&tread
-meas tran common find v(xdut.vocm) at=$&tread
+meas tran input_p find v(xdut.xloop.xp) at=$&tread
+meas tran input_n find v(xdut.xloop.xn) at=$&tread
+meas tran common find v(xdut.xloop.vocm) at=$&tread
 let shift = (0.5 * (input_p + input_n) - common) * 1e3
 echo "input_shift_mv = $&shift"
 
 let out = v(outp) - v(outn)
 wrdata function.dat out
+echo "-signal out -fsig $&signal_frequency -ain $&amplitude -from $&tread" > function.read
 .endc
 .end

@@ -8,6 +8,9 @@ Eggmar gain at fsig, read at mid-phase
 .param tread=500u
 .param tstop={tread + 1/fsig + 30u}
 .csparam tstop={tstop}
+.csparam tread={tread}
+.csparam signal_frequency={fsig}
+.csparam amplitude={ain}
 .include bench/harness.sp
 
 * sensor signal
@@ -26,5 +29,6 @@ save v(outp) v(outn)
 tran 20n $&tstop 0 200n uic
 let out = v(outp) - v(outn)
 wrdata gain.dat out
+echo "-signal out -fsig $&signal_frequency -ain $&amplitude -from $&tread" > gain.read
 .endc
 .end

@@ -29,12 +29,12 @@ cload_n outn 0 2p
 * clock generator state for phase 1
 * The phase latch has two stable states, so the operating point is steered to
 * the one that a high clock holds.
-.nodeset v(xdut.xclk.ph1)={vdd} v(xdut.xclk.ph2)=0
-.nodeset v(xdut.xclk.ramp1a)=0 v(xdut.xclk.ramp1b)=0 v(xdut.xclk.late1)={vdd}
-.nodeset v(xdut.xclk.ramp2a)={vdd} v(xdut.xclk.ramp2b)={vdd} v(xdut.xclk.late2)=0
+.nodeset v(xdut.xloop.xclk.ph1)={vdd} v(xdut.xloop.xclk.ph2)=0
+.nodeset v(xdut.xloop.xclk.ramp1a)=0 v(xdut.xloop.xclk.ramp1b)=0 v(xdut.xloop.xclk.late1)={vdd}
+.nodeset v(xdut.xloop.xclk.ramp2a)={vdd} v(xdut.xloop.xclk.ramp2b)={vdd} v(xdut.xloop.xclk.late2)=0
 
 * loop state
 * The closed loop also holds with both inputs near vdd, so the inputs are
 * steered to the output common mode, as reset leaves them.
-.nodeset v(xdut.xp)={0.3*vdd} v(xdut.xn)={0.3*vdd}
+.nodeset v(xdut.xloop.xp)={0.3*vdd} v(xdut.xloop.xn)={0.3*vdd}
 

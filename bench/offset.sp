@@ -7,6 +7,8 @@ Eggmar residual input offset, balanced bridge
 .param tread=500u
 .param tstop={tread + 500u + 30u}
 .csparam tstop={tstop}
+.csparam tread={tread}
+.csparam tend={tread + 500u}
 .include bench/harness.sp
 
 * balanced sensor, normal mode
@@ -22,5 +24,8 @@ save v(outp) v(outn)
 tran 20n $&tstop 0 200n uic
 let out = v(outp) - v(outn)
 wrdata offset.dat out
+
+* read window, output volts to input microvolts through the gain of 100
+echo "-signal out -from $&tread -to $&tend -name offset_uv -scale 1e4" > offset.read
 .endc
 .end

@@ -4,8 +4,9 @@ Eggmar self-test sequence with the sequencer in the loop
 * ==============================================================================
 * eggmar_seq runs in Icarus through d_cosim, clocked by the chopper clock.
 * start rises at 155 us and is taken at 200 us, st_inj follows 8 cycles later
-* (600 us) and lasts 16 cycles. The output step is read over the last 8
-* injection cycles against the 4 cycles of input short before injection.
+* (600 us) and lasts 16 cycles. The read windows follow the measured st_inj
+* edges: the step is read over the last 8 injection cycles against the 4
+* cycles of input short before injection.
 
 .param trelease=110u
 .param tstop=1450u
@@ -43,7 +44,14 @@ let inject_us = inject_rise * 1e6
 let inject_end_us = inject_fall * 1e6
 echo "inject_start_us = $&inject_us"
 echo "inject_end_us = $&inject_end_us"
+
+* read windows on the 25 us edge grid
+let start_edge = floor(inject_rise / 25u + 0.5) * 25u
+let end_edge = floor(inject_fall / 25u + 0.5) * 25u
+let base_from = start_edge - 200u
+let inject_from = end_edge - 400u
 let out = v(outp) - v(outn)
 wrdata selftest.dat out
+echo "-signal out -from $&inject_from -to $&end_edge -base_from $&base_from -base_to $&start_edge -name selftest_mv -scale 1e3" > selftest.read
 .endc
 .end

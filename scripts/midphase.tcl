@@ -3,10 +3,13 @@
 # midphase.tcl   Converter-style readout of the chopped CCIA output
 # ==============================================================================
 #
-# Usage: tclsh midphase.tcl MODE FILE ?-option value ...?
+# Usage: tclsh midphase.tcl MODE FILE ?-option value ...? ?-read OPTIONS?
 #   MODE gain   prints gain_db and gain_mean_db (needs -fsig, -ain, -from)
 #   MODE level  prints NAME = mean of the window averages times -scale, less
 #               the mean over -base_from to -base_to where those are given
+#
+# -read names a file of further "-option value" pairs, written by the deck
+# that made the waveform, so that its timing is stated once.
 #
 # The converter averages each chopper half-period over a window centred on
 # mid-phase, from -open to -close after the edge, so the settling after the
@@ -221,14 +224,51 @@ proc midphase::level {times values options} {
 # Command line
 # ------------------------------------------------------------------------------
 
+proc midphase::read_options {path} {
+    if {![file readable $path]} {
+        error "midphase: cannot read $path"
+    }
+    set handle [open $path r]
+    set words [regexp -all -inline {\S+} [read $handle]]
+    close $handle
+    if {[llength $words] == 0 || [llength $words] % 2} {
+        error "midphase: $path does not hold -option value pairs"
+    }
+    foreach {key value} $words {
+        if {![string match -* $key]} {
+            error "midphase: $path has '$key' where an option belongs"
+        }
+    }
+    return $words
+}
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
 proc midphase::main {arguments} {
     if {[llength $arguments] < 2 || [llength $arguments] % 2} {
         error "usage: midphase.tcl gain|level FILE ?-option value ...?"
     }
     lassign $arguments mode path
     set options [dict create signal v(out) half 25e-6 open 3e-6 close 22e-6 scale 1]
-    foreach {key value} [lrange $arguments 2 end] {
+    set pairs [lrange $arguments 2 end]
+    set index [lsearch -exact $pairs -read]
+    if {$index >= 0} {
+        if {$index % 2 || $index + 1 >= [llength $pairs]} {
+            error "midphase: -read needs a file"
+        }
+        set path_read [lindex $pairs [expr {$index + 1}]]
+        set pairs [lreplace $pairs $index [expr {$index + 1}]]
+        lappend pairs {*}[read_options $path_read]
+    }
+    set given {}
+    foreach {key value} $pairs {
         set key [string trimleft $key -]
+        if {$key in $given} {
+            error "midphase: -$key is given twice"
+        }
+        lappend given $key
         if {![dict exists $options $key] && $key ni {fsig ain from to name base_from base_to}} {
             error "midphase: unknown option -$key"
         }

@@ -2,7 +2,15 @@
 * ccia.sp   Eggmar chopper instrumentation amplifier, top level
 * ==============================================================================
 
+* The loop passes through ccia_loop twice, leaving the OTA as drive_p and
+* drive_n and returning as op and on. Here both pairs are one net. The
+* stability benches instantiate ccia_loop alone and break the loop there.
 .subckt ccia vdd vss inp inn outp outn clk rst_n vref st_short st_inj
+xloop vdd vss inp inn outp outn clk rst_n vref st_short st_inj op on op on ccia_loop
+.ends ccia
+
+.subckt ccia_loop vdd vss inp inn outp outn clk rst_n vref st_short st_inj
++ drive_p drive_n op on
 
 * bias and clocks
 xbias  vbp vbn vocm vg vdd vss bias
@@ -19,7 +27,7 @@ xresp  xp on vg rst vdd vss pseudo_res
 xresn  xn op vg rst vdd vss pseudo_res
 
 * amplifier
-xota   xp xn op on cmc vbp vbn rst vdd vss ota
+xota   xp xn drive_p drive_n cmc vbp vbn rst vdd vss ota
 xcmfb  op on vocm cmc vbp vdd vss cmfb
 
 * output chopper
@@ -30,4 +38,4 @@ Cw_op  op  vss 20f
 Cw_on  on  vss 20f
 Cw_opn op  on  2f
 
-.ends ccia
+.ends ccia_loop

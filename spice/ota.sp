@@ -44,7 +44,7 @@ XM4b    y2    cmc   vss   vss   sg13_lv_nmos w=2.4u l=1.2u ng=2 as=0.816p ad=0.4
 
 * load bias, one 1 uA unit into two half units
 * The diode is cascoded like the loads, so its drain sits at the load drain
-* voltage and the 17.5 uA share holds at every corner.
+* voltage and the 18 uA share holds at every corner.
 XMbt    nb    vbp   vdd   vdd   sg13_lv_pmos w=4u   l=2u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
 XMcn    nb    ncas  ynb   vss   sg13_lv_nmos w=5u   l=1u ng=1  as=1.7p   ad=1.7p   ps=10.68u pd=10.68u
 XMnb    ynb   nb    vss   vss   sg13_lv_nmos w=8u   l=8u ng=2  as=2.72p  ad=1.52p  ps=17.36u pd=8.76u

@@ -110,6 +110,25 @@ test "level needs whole chopper periods" {
     expect {[lindex $result 0] eq "failed"}
 }
 
+test "options come from the deck's read file" {
+    set handle [open $folder/sine.read w]
+    puts $handle "-fsig 1000 -ain 2e-3\n-from 1e-3"
+    close $handle
+    set result [figures [list gain $folder/sine.dat -read $folder/sine.read]]
+    near [dict get $result gain_db] 40.0 0.01
+}
+
+test "an option given twice fails" {
+    set result [figures [list gain $folder/sine.dat -read $folder/sine.read -from 1.05e-3]]
+    expect {[lindex $result 0] eq "failed"}
+}
+
+test "read file without pairs fails" {
+    set result [figures [list level $folder/level.dat -name x \
+        -read [file join [file dirname [info script]] cases odd_options.read]]]
+    expect {[lindex $result 0] eq "failed"}
+}
+
 test "missing file fails" {
     set result [figures [list gain $folder/none.dat -fsig 1000 -ain 2e-3 -from 1e-3]]
     expect {[lindex $result 0] eq "failed"}

@@ -81,7 +81,7 @@ The table below lists where each part lives.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit per block, ccia.sp at the top |
+| spice/ | one hand-written subcircuit per block, and ccia.sp at the top, whose body ccia_loop exposes the loop for the stability benches |
 | rtl/ | eggmar_seq.sv, the self-test sequencer |
 | bench/ | ngspice decks, one per row, the shared harness and the bench sensor |
 | scripts/ | the mid-phase readout and the capacitor-array generator (Tcl) |
