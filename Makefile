@@ -26,12 +26,20 @@ build/rtl/eggmar_seq.vvp: rtl/eggmar_seq.sv
 	iverilog -g2012 -o $@ $<
 
 # The committed array netlist must equal what its generator writes.
-netlists: build/netlists/cap_array.sp
+netlists: build/netlists/cap_array.sp build/netlists/ccia_core.sp
 	cmp build/netlists/cap_array.sp spice/cap_array.sp
 
 build/netlists/cap_array.sp: scripts/gen_cap_array.tcl
 	mkdir -p $(dir $@)
 	tclsh $< $@
+
+# The drawn core's schematic with its blocks, for its own configuration
+CORE_BLOCKS := spice/ccia_core.sp spice/chop_in.sp spice/cap_array.sp \
+               spice/pseudo_res.sp spice/ota.sp spice/cmfb.sp spice/chop_out.sp
+
+build/netlists/ccia_core.sp: $(CORE_BLOCKS)
+	mkdir -p $(dir $@)
+	cat $^ > $@
 
 # ------------------------------------------------------------------------------
 # Verification

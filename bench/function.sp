@@ -30,15 +30,15 @@ rinject st_inj 0 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) i(vsupply) v(xdut.xloop.xp) v(xdut.xloop.xn) v(xdut.xloop.vocm)
+save v(outp) v(outn) i(vsupply) v(xdut.xloop.xcore.xp) v(xdut.xloop.xcore.xn) v(xdut.xloop.vocm)
 tran 20n $&tstop 0 200n uic
 
 meas tran supply_current avg i(vsupply) from=$&tread to=$&tend
 let power = -supply_current * supply * 1e6
 echo "power_uw = $&power"
 
-meas tran input_p find v(xdut.xloop.xp) at=$&tread
-meas tran input_n find v(xdut.xloop.xn) at=$&tread
+meas tran input_p find v(xdut.xloop.xcore.xp) at=$&tread
+meas tran input_n find v(xdut.xloop.xcore.xn) at=$&tread
 meas tran common find v(xdut.xloop.vocm) at=$&tread
 let shift = (0.5 * (input_p + input_n) - common) * 1e3
 echo "input_shift_mv = $&shift"

@@ -36,5 +36,10 @@ cload_n outn 0 2p
 * loop state
 * The closed loop also holds with both inputs near vdd, so the inputs are
 * steered to the output common mode, as reset leaves them.
-.nodeset v(xdut.xloop.xp)={0.3*vdd} v(xdut.xloop.xn)={0.3*vdd}
+.nodeset v(xdut.xloop.xcore.xp)={0.71*vdd-0.22} v(xdut.xloop.xcore.xn)={0.71*vdd-0.22}
+.nodeset v(xdut.op)={0.71*vdd-0.22} v(xdut.on)={0.71*vdd-0.22}
+.nodeset v(xdut.xloop.tail)={0.71*vdd+0.09} v(xdut.nul)=0.3
+.nodeset v(xdut.xloop.xcore.xota.x1)=0.45 v(xdut.xloop.xcore.xota.x2)=0.45
+.nodeset v(xdut.xloop.xcore.xota.d1)={0.71*vdd-0.07} v(xdut.xloop.xcore.xota.d2)={0.71*vdd-0.07}
+.nodeset v(xdut.xloop.xcore.cmc)=0.3
 

@@ -25,7 +25,8 @@ rshort   st_short 0 1k
 rinject  st_inj 0 1k
 
 * ccia, loop opened at the OTA outputs
-xdut vdd 0 inp inn outp outn clk rst_n vref st_short st_inj drive_p drive_n op on ccia_loop
+xdut vdd 0 inp inn outp outn clk rst_n vref st_short st_inj drive_p drive_n op on
++ nul nul ccia_loop
 cload_p outp 0 2p
 cload_n outn 0 2p
 

@@ -7,7 +7,7 @@ Eggmar pseudo-resistor over the feedback voltage range
 
 * supply and bias
 vsupply vdd 0 {vdd}
-xbias vbp vbn vocm vg vdd 0 bias
+xbias vbp vbn vocm vg vt vdd 0 bias
 
 * resistor under test, reset switch held off
 xres a vocm vg rst vdd 0 pseudo_res

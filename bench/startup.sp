@@ -16,13 +16,13 @@ Eggmar bias start-up after fast and slow supply ramps
 
 * fast ramp
 vfast vdd_fast 0 pwl(0 0 {tfast} {vdd})
-xbias_fast vbp_fast vbn_fast vocm_fast vg_fast vdd_fast 0 bias
+xbias_fast vbp_fast vbn_fast vocm_fast vg_fast vt_fast vdd_fast 0 bias
 xmirror_fast sense_fast vbp_fast vdd_fast vdd_fast sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 vsense_fast sense_fast 0 0
 
 * slow ramp
 vslow vdd_slow 0 pwl(0 0 {tslow} {vdd})
-xbias_slow vbp_slow vbn_slow vocm_slow vg_slow vdd_slow 0 bias
+xbias_slow vbp_slow vbn_slow vocm_slow vg_slow vt_slow vdd_slow 0 bias
 xmirror_slow sense_slow vbp_slow vdd_slow vdd_slow sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 vsense_slow sense_slow 0 0
 

@@ -2,7 +2,7 @@
 * bias.sp   Beta-multiplier reference with start-up
 * ==============================================================================
 
-.subckt bias vbp vbn vocm vg vdd vss
+.subckt bias vbp vbn vocm vg vt vdd vss
 
 * ------------------------------------------------------------------------------
 * Beta multiplier
@@ -24,37 +24,40 @@ xm6  vbn  vbn  vss  vss  sg13_lv_nmos w=2u   l=2u       as=0.68p ad=0.68p ps=4.6
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-* xk1 stays on after start. Its gate is held at half the supply by the
-* divider and it is narrow and long, so its idle current is about 30 nA.
-xk1  start half vdd  vdd  sg13_lv_pmos w=0.15u l=20u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up
+* xk1 stays on after start. Its gate sits on vocm, which the resistor string
+* below holds whether or not the reference runs. It is narrow and long, so its
+* idle current is about 30 nA.
+xk1  start vocm vdd  vdd  sg13_lv_pmos w=0.15u l=20u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak pull-up
 xk2  start vbn  vss  vss  sg13_lv_nmos w=2u    l=0.5u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u $ overrides xk1
 xk3  vbp   start vss vss  sg13_lv_nmos w=0.3u  l=4u   as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, low off leakage
 
 * ------------------------------------------------------------------------------
-* vocm divider
+* Tail level and vocm
 * ------------------------------------------------------------------------------
-* Ten equal segments of 120 kOhm, vocm at 3/10, the replica tap at 4/10
-xd1  vdd  d1   vss  rppd w=0.5u l=231u b=0
-xd2  d1   d2   vss  rppd w=0.5u l=231u b=0
-xd3  d2   d3   vss  rppd w=0.5u l=231u b=0
-xd4  d3   d4   vss  rppd w=0.5u l=231u b=0
-xd5  d4   half vss  rppd w=0.5u l=231u b=0
-xd6  half tap  vss  rppd w=0.5u l=231u b=0
-xd7  tap  vocm vss  rppd w=0.5u l=231u b=0
-xd8  vocm d8   vss  rppd w=0.5u l=231u b=0
-xd9  d8   d9   vss  rppd w=0.5u l=231u b=0
-xd10 d9   vss  vss  rppd w=0.5u l=231u b=0
+* The null loop in the OTA holds its tail at vt, so the OTA inputs settle one
+* input-pair source-gate voltage below vt. xrep is one twentieth of an input
+* device at about the pair's current density, and vocm sits one of its
+* source-gate voltages below vt, so outputs and inputs share a common mode.
+* vt is about 0.71 vdd plus 0.29 of that voltage. This keeps 50 mV over
+* saturation in the tail source at ff, 85 C, 1.08 V and in the stack below the
+* tail at ss, 0 C, 1.08 V.
+xs1  vdd  s1   vss  rppd w=0.5u l=231u b=0                                                     $ 120 kOhm
+xs2  s1   vt   vss  rppd w=0.5u l=231u b=0
+xrep vocm vocm vt   vt   sg13_lv_pmos w=35u l=1u ng=4 as=9.275p ad=6.65p ps=54.62u pd=36.52u   $ 1/20 of xm1 in the ota
+xs3  vocm s3   vss  rppd w=0.5u l=231u b=0
+xs4  s3   s4   vss  rppd w=0.5u l=231u b=0
+xs5  s4   s5   vss  rppd w=0.5u l=231u b=0
+xs6  s5   s6   vss  rppd w=0.5u l=231u b=0
+xs7  s6   vss  vss  rppd w=0.5u l=231u b=0
 
 * ------------------------------------------------------------------------------
 * Pseudo-resistor replica
 * ------------------------------------------------------------------------------
 * xq1 is 100 copies of one pseudo-resistor half and must carry 100 times the
 * wanted half current (xq6). The loop sets vg, which biases the follower sinks
-* in every pseudo_res. The replica sits at 0.4 vdd rather than vocm, because
-* xq4 needs room for its drain, so the pseudo-resistor follower sees a little
-* less body effect than xq2.
-xq1  qd    qg    tap  tap  sg13_lv_pmos w=60u   l=4u  ng=100 as=11.58p ad=11.4p ps=99.8u pd=98u $ 100 pseudo halves
-xq2  qf    tap   qg   vss  sg13_lv_nmos w=2u    l=0.5u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u $ follower copy
+* in every pseudo_res. The replica sits at vocm, as the pseudo-resistors do.
+xq1  qd    qg    vocm vocm sg13_lv_pmos w=60u   l=4u  ng=100 as=11.58p ad=11.4p ps=99.8u pd=98u $ 100 pseudo halves
+xq2  qf    vocm  qg   vss  sg13_lv_nmos w=2u    l=0.5u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u $ follower copy
 xq3  qf    qf    vdd  vdd  sg13_lv_pmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ drain drop copy
 xq4  qg    vg    vss  vss  sg13_lv_nmos w=0.15u l=40u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ sink copy
 xq5  qd    qd    vss  vss  sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, so vg stays above 0.1 V
@@ -77,11 +80,14 @@ xco1 vocm vss  cap_cmim w=8.11u l=8.11u
 xco2 vocm vss  cap_cmim w=8.11u l=8.11u
 xco3 vocm vss  cap_cmim w=8.11u l=8.11u
 xco4 vocm vss  cap_cmim w=8.11u l=8.11u
+xct1 vt   vss  cap_cmim w=8.11u l=8.11u
+xct2 vt   vss  cap_cmim w=8.11u l=8.11u
 
 * wire estimates
 cwbp vbp  vss  100f
 cwbn vbn  vss  100f
 cwcm vocm vss  50f
 cwvg vg   vss  50f
+cwvt vt   vss  30f
 
 .ends bias

@@ -32,7 +32,7 @@ XMb2    vss   vocm  sb    sb    sg13_lv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps
 * correction range is 0 to 4 uA per side around the 2 uA nominal. The unit
 * is short to keep the gate area on cmc small.
 
-XMd     cmc   cmc   vss   vss   sg13_lv_nmos w=1.2u l=1.2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMd     cmc   cmc   vss   vss   sg13_lv_nmos w=2.4u l=2.4u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 
 * ------------------------------------------------------------------------------
 * Wire estimates

@@ -2,45 +2,46 @@
 * ota.sp   Two-stage Miller OTA, chopped CCIA core
 * ==============================================================================
 
-.subckt ota inp inn outp outn cmc vbp vbn rst vdd vss
-
-* vbn is not used inside. The port stays so that the interface is unchanged.
+.subckt ota inp inn outp outn cmc vbp vbn rst tail nul vdd vss
 
 * ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
 
-* tail, 40 units of the 1 uA reference
-XMtail  tail  vbp   vdd   vdd   sg13_lv_pmos w=160u l=2u ng=40 as=31.6p  ad=30.4p  ps=183.8u pd=175.2u
+* tail, 40 units for the pair and one for the cascode bias
+XMtail  tail  vbp   vdd   vdd   sg13_lv_pmos w=164u l=2u ng=41 as=32.3p  ad=31.9p  ps=188.2u pd=184u
 
 * input pair, 700 um2 each for 1/f, weak inversion at 20 uA
 * Fingers stay at 8.75 um because the model loses current per width above
-* about 17 um per finger, which would break the replica density below.
+* about 17 um per finger, and xrep in the bias shares this density.
 XM1     d1    inp   tail  tail  sg13_lv_pmos w=700u l=1u ng=80 as=135.6p ad=133p   ps=748.5u pd=730.4u
 XM2     d2    inn   tail  tail  sg13_lv_pmos w=700u l=1u ng=80 as=135.6p ad=133p   ps=748.5u pd=730.4u
 
-* input cascodes, gate at vss
-* The source-gate voltage holds d1 and d2 about 0.2 V above x1 and x2, so
-* the input gate-drain overlap sees no first-stage gain. Keep the width. A
-* wider cascode drives the input devices deeper into saturation, and the
-* common-mode loop in reset then loses about 10 degrees through the tail.
-XMc1    x1    vss   d1    vdd   sg13_lv_pmos w=28u  l=1u ng=4  as=7.42p  ad=5.32p  ps=44.12u pd=29.52u
-XMc2    x2    vss   d2    vdd   sg13_lv_pmos w=28u  l=1u ng=4  as=7.42p  ad=5.32p  ps=44.12u pd=29.52u
+* input cascodes, wells on their sources
+* They hold d1 and d2 one xRb drop below the tail, so the input devices keep
+* a fixed source-drain voltage and their drains sit near their gates at 85 C.
+XMc1    x1    pcas  d1    d1    sg13_lv_pmos w=112u l=1u ng=16 as=22.8p  ad=21.28p ps=137.6u pd=118.08u
+XMc2    x2    pcas  d2    d2    sg13_lv_pmos w=112u l=1u ng=16 as=22.8p  ad=21.28p ps=137.6u pd=118.08u
+
+* cascode gate, one input source-drain voltage and one cascode source-gate
+* voltage below the tail
+* The drop across XRb is the unit current times an rppd, so it grows with
+* temperature as the saturation voltage of the input devices does.
+XRb     tail  rb    vss   rppd w=0.5u l=376u b=0
+XMb     pcas  pcas  rb    rb    sg13_lv_pmos w=5.6u l=1u ng=1  as=0.95p  ad=0.95p  ps=6.16u  pd=6.16u
+XMbs    pcas  vbn   vss   vss   sg13_lv_nmos w=2u   l=2u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * load cascodes, weak inversion for low saturation voltage
 XMc3    x1    ncas  y1    vss   sg13_lv_nmos w=100u l=1u ng=20 as=20.5p  ad=19p    ps=118.2u pd=107.6u
 XMc4    x2    ncas  y2    vss   sg13_lv_nmos w=100u l=1u ng=20 as=20.5p  ad=19p    ps=118.2u pd=107.6u
 
-* loads, 36 half units at nb and 2 units under cmc
+* loads, 35 half units at nb and 2 units under cmc
 * W/L = 1 per uA keeps the saturation voltage near 0.13 V. The nb loads are
 * long for 1/f. The cmc units stay small to keep the cmfb pole high.
-* The 18 uA share leaves the cmc units their nominal 2 uA. With 17.5 uA the
-* outputs sat 25 mV below vocm, reset then left the inputs there, and the
-* input pair ran out of saturation at fast_hot while the inputs recovered.
-XM3a    y1    nb    vss   vss   sg13_lv_nmos w=144u l=8u ng=36 as=28.56p ad=27.36p ps=166.28u pd=157.68u
-XM4a    y2    nb    vss   vss   sg13_lv_nmos w=144u l=8u ng=36 as=28.56p ad=27.36p ps=166.28u pd=157.68u
-XM3b    y1    cmc   vss   vss   sg13_lv_nmos w=2.4u l=1.2u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u
-XM4b    y2    cmc   vss   vss   sg13_lv_nmos w=2.4u l=1.2u ng=2 as=0.816p ad=0.456p ps=6.16u pd=3.16u
+XM3a    y1    nb    vss   vss   sg13_lv_nmos w=140u l=8u ng=35 as=27.36p ad=26.6p  ps=161.3u  pd=155.04u
+XM4a    y2    nb    vss   vss   sg13_lv_nmos w=140u l=8u ng=35 as=27.36p ad=26.6p  ps=161.3u  pd=155.04u
+XM3b    y1    cmc   vss   vss   sg13_lv_nmos w=4.8u l=2.4u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
+XM4b    y2    cmc   vss   vss   sg13_lv_nmos w=4.8u l=2.4u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
 
 * load bias, one 1 uA unit into two half units
 * The diode is cascoded like the loads, so its drain sits at the load drain
@@ -49,49 +50,43 @@ XMbt    nb    vbp   vdd   vdd   sg13_lv_pmos w=4u   l=2u ng=1  as=1.36p  ad=1.36
 XMcn    nb    ncas  ynb   vss   sg13_lv_nmos w=5u   l=1u ng=1  as=1.7p   ad=1.7p   ps=10.68u pd=10.68u
 XMnb    ynb   nb    vss   vss   sg13_lv_nmos w=8u   l=8u ng=2  as=2.72p  ad=1.52p  ps=17.36u pd=8.76u
 
-* cascode bias, 0.5 uA
-* Mcr has the load-cascode density, so y1 and y2 follow the gate-source
-* voltage of the wide diode Mlr. That voltage falls with the nMOS threshold,
-* as the driver gate voltage at x1 does.
+* load cascode bias, 0.5 uA
+* Mcr runs at three times the load-cascode density, so y1 and y2 sit about
+* 50 mV above the gate-source voltage of the wide diode Mlr, where the loads
+* keep their margin at 85 C.
 XMbc    ncas  vbp   vdd   vdd   sg13_lv_pmos w=2u   l=2u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
-XMcr    ncas  ncas  yr    vss   sg13_lv_nmos w=2.5u l=1u ng=1  as=0.85p  ad=0.85p  ps=5.68u  pd=5.68u
+XMcr    ncas  ncas  yr    vss   sg13_lv_nmos w=0.8u l=1u ng=1  as=0.27p  ad=0.27p  ps=2.28u  pd=2.28u
 XMlr    yr    yr    vss   vss   sg13_lv_nmos w=8u   l=8u ng=1  as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 
 * ------------------------------------------------------------------------------
-* Gate-leakage cancellation
+* Input current null
 * ------------------------------------------------------------------------------
-* The replica is 1/20 of one input device at the same current density. A small
-* servo holds its gate rg at the input common mode, so its gate current
-* matches the input devices at every corner. That current is mirrored by
-* pMOS sinks whose sources sit on inp and inn. The sinks see the same
-* source-gate and source-drain voltages as the reference Mgd, so the ratio
-* holds in deep subthreshold. The sink ratio of 41:2 also covers the servo
-* input devices (17.5 um each) that hang on inp and inn.
+* Each input loses its net gate current through one long, narrow nMOS in weak
+* inversion, which carries no more than the leakage it removes and has no
+* well. The null amplifier outside the core feeds its output current into
+* XMd through nul, closing the loop on the tail.
+XMnp    inp   nul   ns    vss   sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMnn    inn   nul   ns    vss   sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMd     nul   nul   ns    vss   sg13_lv_nmos w=1.5u l=1u   ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u
 
-* servo tail, 2 units
-XMst    cs    vbp   vdd   vdd   sg13_lv_pmos w=8u   l=2u ng=2  as=2.72p  ad=1.52p  ps=17.36u pd=8.76u
-
-* replica and input-side pair, main finger width and density
-XMrep   s0    rg    cs    cs    sg13_lv_pmos w=35u  l=1u ng=4  as=9.275p ad=6.65p  ps=54.62u pd=36.52u
-XMrfp   dr    inp   cs    cs    sg13_lv_pmos w=17.5u l=1u ng=2 as=5.95p  ad=3.325p ps=36.36u pd=18.26u
-XMrfn   dr    inn   cs    cs    sg13_lv_pmos w=17.5u l=1u ng=2 as=5.95p  ad=3.325p ps=36.36u pd=18.26u
-
-* servo mirror, long for low output conductance
-XMdr    dr    dr    vss   vss   sg13_lv_nmos w=16u  l=24u ng=1 as=5.44p  ad=5.44p  ps=32.68u pd=32.68u
-XMs     s0    dr    vss   vss   sg13_lv_nmos w=16u  l=24u ng=1 as=5.44p  ad=5.44p  ps=32.68u pd=32.68u
-
-* sink reference and sinks, wells at vdd to lift the gate into servo range
-XMgd    vss   s0    rg    vdd   sg13_lv_pmos w=8u   l=1u ng=2  as=2.72p  ad=1.52p  ps=17.36u pd=8.76u
-XMsp    vss   s0    inp   vdd   sg13_lv_pmos w=164u l=1u ng=41 as=31.76p ad=31.76p ps=183.9u pd=183.9u
-XMsn    vss   s0    inn   vdd   sg13_lv_pmos w=164u l=1u ng=41 as=31.76p ad=31.76p ps=183.9u pd=183.9u
+* sink source level, one unit
+* At ff, 85 C a sink leaks 1.5 nA with its gate on its source, so the sinks
+* stand on ns, one diode above vss, and nul can take them below it. ns has a
+* branch of its own, because the null current would move any shared node.
+XMns1   ns    vbp   vdd   vdd   sg13_lv_pmos w=4u   l=2u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
+XMns2   ns    ns    vss   vss   sg13_lv_nmos w=2u   l=2u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * ------------------------------------------------------------------------------
 * Second stage
 * ------------------------------------------------------------------------------
 
 * drivers, 1 uA per 1u/4u unit
-XM6     outp  x1    vss   vss   sg13_lv_nmos w=8u   l=4u ng=8  as=1.82p  ad=1.52p  ps=13.64u pd=11.04u
-XM7     outn  x2    vss   vss   sg13_lv_nmos w=8u   l=4u ng=8  as=1.82p  ad=1.52p  ps=13.64u pd=11.04u
+* The common source resistor lifts x1 and x2 by about 85 mV, which the load
+* cascodes need at 85 C. It carries no differential signal.
+XM6     outp  x1    s2    vss   sg13_lv_nmos w=8u   l=4u ng=8  as=1.82p  ad=1.52p  ps=13.64u pd=11.04u
+XM7     outn  x2    s2    vss   sg13_lv_nmos w=8u   l=4u ng=8  as=1.82p  ad=1.52p  ps=13.64u pd=11.04u
+
+XRs     s2    vss   vss   rppd w=0.5u l=10u b=0
 
 * loads, 8 units
 XM8     outp  vbp   vdd   vdd   sg13_lv_pmos w=32u  l=2u ng=8  as=7.28p  ad=6.08p  ps=43.64u pd=35.04u
@@ -152,6 +147,8 @@ Cw_d2   d2    vss   10f
 Cw_y1   y1    vss   10f
 Cw_y2   y2    vss   10f
 Cw_ncas ncas  vss   5f
-Cw_s0   s0    vss   5f
+Cw_tail tail  vss   20f
+Cw_pcas pcas  vss   5f
+Cw_ns   ns    vss   5f
 
 .ends ota
