@@ -68,3 +68,6 @@ plots: all
 
 clean:
 	rm -rf build
+
+# Layout and runs outside CI
+-include mk/*.mk

@@ -4,7 +4,8 @@ Eggmar whole circuit from power-up, 1 kHz bead signal
 * ==============================================================================
 * The supply ramps in 10 us and rst_n is released 100 us after it. The bias
 * must start by itself. Gain is read over one signal period at mid-phase and
-* power is the supply current averaged over the same 20 chopper periods.
+* power is the supply current averaged over the same 20 chopper periods. The
+* input common mode is printed 0.1 ms, 0.49 ms and 1.3 ms after release.
 
 .param fsig=1000
 .param ain=2m
@@ -12,6 +13,8 @@ Eggmar whole circuit from power-up, 1 kHz bead signal
 .param tread=600u
 .param tstop={tread + 1/fsig + 30u}
 .csparam tread={tread}
+.csparam early={trelease + 100u}
+.csparam late={trelease + 1.3m}
 .csparam tend={tread + 1/fsig}
 .csparam tstop={tstop}
 .csparam supply={vdd}
@@ -37,11 +40,14 @@ meas tran supply_current avg i(vsupply) from=$&tread to=$&tend
 let power = -supply_current * supply * 1e6
 echo "power_uw = $&power"
 
-meas tran input_p find v(xdut.xloop.xcore.xp) at=$&tread
-meas tran input_n find v(xdut.xloop.xcore.xn) at=$&tread
-meas tran common find v(xdut.xloop.vocm) at=$&tread
-let shift = (0.5 * (input_p + input_n) - common) * 1e3
-echo "input_shift_mv = $&shift"
+* input common mode against vocm after release
+let shift_wave = (0.5 * (v(xdut.xloop.xcore.xp) + v(xdut.xloop.xcore.xn)) - v(xdut.xloop.vocm)) * 1e3
+meas tran shift_read find shift_wave at=$&tread
+meas tran shift_early find shift_wave at=$&early
+meas tran shift_late find shift_wave at=$&late
+echo "input_shift_mv = $&shift_read"
+echo "shift_0p1ms_mv = $&shift_early"
+echo "shift_1p3ms_mv = $&shift_late"
 
 let out = v(outp) - v(outn)
 wrdata function.dat out

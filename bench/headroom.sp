@@ -8,6 +8,7 @@ Eggmar operating point and headroom, choppers held in phase 1
 * as the model reports them, for the devices of the OTA signal path.
 
 .include bench/held.sp
+vreset reset_level 0 {vdd}
 
 * balanced sensor
 vsignal sig 0 0
@@ -16,7 +17,7 @@ vsignal sig 0 0
 set num_threads=1
 op
 
-let shift = (0.5 * (v(xdut.xloop.xcore.xp) + v(xdut.xloop.xcore.xn)) - v(xdut.xloop.vocm)) * 1e3
+let shift = (0.5 * (v(xdut.xcore.xp) + v(xdut.xcore.xn)) - v(xdut.vocm)) * 1e3
 echo "op_shift_mv = $&shift"
 
 * The device name is spliced in two parts, because ngspice reads a dot after
@@ -25,8 +26,8 @@ let least = 1
 set drain = ".nsg13_lv_pmos[vds]"
 set saturation = ".nsg13_lv_pmos[vdss]"
 foreach device xmtail xm1 xm2 xmc1 xmc2 xm8 xm9
-  set drain_vector = "@n.xdut.xloop.xcore.xota.$device$drain"
-  set saturation_vector = "@n.xdut.xloop.xcore.xota.$device$saturation"
+  set drain_vector = "@n.xdut.xcore.xota.$device$drain"
+  set saturation_vector = "@n.xdut.xcore.xota.$device$saturation"
   let margin = abs($drain_vector) - abs($saturation_vector)
   if margin < least
     let least = margin
@@ -35,8 +36,8 @@ end
 set drain = ".nsg13_lv_nmos[vds]"
 set saturation = ".nsg13_lv_nmos[vdss]"
 foreach device xm3a xm4a xmc3 xmc4 xm6 xm7
-  set drain_vector = "@n.xdut.xloop.xcore.xota.$device$drain"
-  set saturation_vector = "@n.xdut.xloop.xcore.xota.$device$saturation"
+  set drain_vector = "@n.xdut.xcore.xota.$device$drain"
+  set saturation_vector = "@n.xdut.xcore.xota.$device$saturation"
   let margin = abs($drain_vector) - abs($saturation_vector)
   if margin < least
     let least = margin

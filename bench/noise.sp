@@ -8,6 +8,7 @@ Eggmar input noise at 20 kHz, choppers held in phase 1
 * base band in operation; the bridge resistors stay in as source impedance.
 
 .include bench/held.sp
+vreset reset_level 0 {vdd}
 
 * sensor signal
 vsignal sig 0 dc 0 ac 1

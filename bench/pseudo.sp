@@ -7,7 +7,11 @@ Eggmar pseudo-resistor over the feedback voltage range
 
 * supply and bias
 vsupply vdd 0 {vdd}
-xbias vbp vbn vocm vg vt vdd 0 bias
+xbias vbp vbn vocm vg vt wb vdd 0 bias
+
+* well bias as the OTA draws it, one unit through an rppd below vt
+xrb  vt wb 0 rppd w=0.5u l=376u b=0
+xmbs wb vbn 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * resistor under test, reset switch held off
 xres a vocm vg rst vdd 0 pseudo_res

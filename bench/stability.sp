@@ -6,7 +6,8 @@ Eggmar loop stability, choppers held in phase 1
 * loop gain is combined from the voltage and current runs as
 * T = (Tv Ti - 1)/(Tv + Ti + 2).
 
-.include bench/loop_probe.sp
+.include bench/held.sp
+vsignal sig 0 0
 vreset reset_level 0 {vdd}
 
 .control

@@ -5,7 +5,8 @@ Eggmar common-mode loop stability in reset
 * In reset each OTA input is tied to the opposite output and the OTA shorts
 * its outputs, so only the common-mode loop is left to judge.
 
-.include bench/loop_probe.sp
+.include bench/held.sp
+vsignal sig 0 0
 vreset reset_level 0 0
 
 .control

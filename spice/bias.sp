@@ -2,7 +2,7 @@
 * bias.sp   Beta-multiplier reference with start-up
 * ==============================================================================
 
-.subckt bias vbp vbn vocm vg vt vdd vss
+.subckt bias vbp vbn vocm vg vt wb vdd vss
 
 * ------------------------------------------------------------------------------
 * Beta multiplier
@@ -38,12 +38,14 @@ xk3  vbp   start vss vss  sg13_lv_nmos w=0.3u  l=4u   as=0.102p ad=0.102p ps=1.2
 * input-pair source-gate voltage below vt. xrep is one twentieth of an input
 * device at about the pair's current density, and vocm sits one of its
 * source-gate voltages below vt, so outputs and inputs share a common mode.
+* Its well is the input pair's well bias from the OTA, so both carry the same
+* forward bias.
 * vt is about 0.71 vdd plus 0.29 of that voltage. This keeps 50 mV over
 * saturation in the tail source at ff, 85 C, 1.08 V and in the stack below the
 * tail at ss, 0 C, 1.08 V.
 xs1  vdd  s1   vss  rppd w=0.5u l=231u b=0                                                     $ 120 kOhm
 xs2  s1   vt   vss  rppd w=0.5u l=231u b=0
-xrep vocm vocm vt   vt   sg13_lv_pmos w=35u l=1u ng=4 as=9.275p ad=6.65p ps=54.62u pd=36.52u   $ 1/20 of xm1 in the ota
+xrep vocm vocm vt   wb   sg13_lv_pmos w=35u l=1u ng=4 as=9.275p ad=6.65p ps=54.62u pd=36.52u   $ 1/20 of xm1 in the ota
 xs3  vocm s3   vss  rppd w=0.5u l=231u b=0
 xs4  s3   s4   vss  rppd w=0.5u l=231u b=0
 xs5  s4   s5   vss  rppd w=0.5u l=231u b=0
@@ -62,7 +64,7 @@ xq3  qf    qf    vdd  vdd  sg13_lv_pmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.
 xq4  qg    vg    vss  vss  sg13_lv_nmos w=0.15u l=40u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ sink copy
 xq5  qd    qd    vss  vss  sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, so vg stays above 0.1 V
 xq6  vg    qd    vss  vss  sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ copy of xq5
-xq7  vg    vbp   vdd  vdd  sg13_lv_pmos w=0.3u  l=45u  as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 4 nA at tt
+xq7  vg    vbp   vdd  vdd  sg13_lv_pmos w=0.3u  l=80u  as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 2 nA at tt
 xq8  vss   vg    vss  vss  sg13_lv_nmos w=20u   l=10u  as=6.8p   ad=6.8p   ps=40.68u pd=40.68u $ 2 pF, dominant pole
 
 * ------------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * ota.sp   Two-stage Miller OTA, chopped CCIA core
 * ==============================================================================
 
-.subckt ota inp inn outp outn cmc vbp vbn rst tail nul vdd vss
+.subckt ota inp inn outp outn cmc vbp vbn rst tail nul wb vdd vss
 
 * ------------------------------------------------------------------------------
 * First stage
@@ -13,9 +13,11 @@ XMtail  tail  vbp   vdd   vdd   sg13_lv_pmos w=164u l=2u ng=41 as=32.3p  ad=31.9
 
 * input pair, 700 um2 each for 1/f, weak inversion at 20 uA
 * Fingers stay at 8.75 um because the model loses current per width above
-* about 17 um per finger, and xrep in the bias shares this density.
-XM1     d1    inp   tail  tail  sg13_lv_pmos w=700u l=1u ng=80 as=135.6p ad=133p   ps=748.5u pd=730.4u
-XM2     d2    inn   tail  tail  sg13_lv_pmos w=700u l=1u ng=80 as=135.6p ad=133p   ps=748.5u pd=730.4u
+* about 17 um per finger, and xrep in the bias shares this density. The well
+* sits on wb, one source-drain voltage below the tail. The forward bias cuts
+* the gate tunnelling current and its shot noise by about a quarter.
+XM1     d1    inp   tail  wb    sg13_lv_pmos w=700u l=1u ng=80 as=135.6p ad=133p   ps=748.5u pd=730.4u
+XM2     d2    inn   tail  wb    sg13_lv_pmos w=700u l=1u ng=80 as=135.6p ad=133p   ps=748.5u pd=730.4u
 
 * input cascodes, wells on their sources
 * They hold d1 and d2 one xRb drop below the tail, so the input devices keep
@@ -27,8 +29,8 @@ XMc2    x2    pcas  d2    d2    sg13_lv_pmos w=112u l=1u ng=16 as=22.8p  ad=21.2
 * voltage below the tail
 * The drop across XRb is the unit current times an rppd, so it grows with
 * temperature as the saturation voltage of the input devices does.
-XRb     tail  rb    vss   rppd w=0.5u l=376u b=0
-XMb     pcas  pcas  rb    rb    sg13_lv_pmos w=5.6u l=1u ng=1  as=0.95p  ad=0.95p  ps=6.16u  pd=6.16u
+XRb     tail  wb    vss   rppd w=0.5u l=376u b=0
+XMb     pcas  pcas  wb    wb    sg13_lv_pmos w=5.6u l=1u ng=1  as=0.95p  ad=0.95p  ps=6.16u  pd=6.16u
 XMbs    pcas  vbn   vss   vss   sg13_lv_nmos w=2u   l=2u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * load cascodes, weak inversion for low saturation voltage

@@ -1,0 +1,577 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# crossings_table.tcl   Crossing and mismatch results as datasheet tables
+# ==============================================================================
+
+namespace eval crossings {}
+
+# ------------------------------------------------------------------------------
+# Input
+# ------------------------------------------------------------------------------
+
+proc crossings::slurp {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Reads the [[corner]] and [[spec]] tables of one configuration file. Only
+# strings and numbers are taken, which is all that these files hold.
+proc crossings::read_config {path} {
+    set tables {}
+    set current {}
+    foreach line [split [slurp $path] \n] {
+        set line [string trim $line]
+        if {[regexp {^\[\[(\w+)\]\]} $line -> kind]} {
+            if {[dict size $current]} {
+                lappend tables $current
+            }
+            set current [dict create kind $kind]
+            continue
+        }
+        if {![dict size $current]} {
+            continue
+        }
+        if {[regexp {^(\w+)\s*=\s*"([^"]*)"} $line -> key value]} {
+            dict set current $key $value
+        } elseif {[regexp {^(\w+)\s*=\s*(-?[0-9.eE+-]+)\s*(#.*)?$} $line -> key value]} {
+            dict set current $key $value
+        } elseif {[regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            dict set current $key [string trim $value]
+        }
+    }
+    if {[dict size $current]} {
+        lappend tables $current
+    }
+    return $tables
+}
+
+proc crossings::tables_of {tables kind} {
+    set found {}
+    foreach table $tables {
+        if {[dict get $table kind] eq $kind} {
+            lappend found $table
+        }
+    }
+    return $found
+}
+
+# spec/values.csv as a list of {row where value unit}
+proc crossings::read_values {path} {
+    set found {}
+    if {![file readable $path]} {
+        return $found
+    }
+    foreach line [lrange [split [string trim [slurp $path]] \n] 1 end] {
+        lappend found [lrange [split $line ,] 0 3]
+    }
+    return $found
+}
+
+# spec/table.md as a dict from its first column to {limit status}
+proc crossings::read_status {path} {
+    set found {}
+    if {![file readable $path]} {
+        return $found
+    }
+    foreach line [lrange [split [string trim [slurp $path]] \n] 2 end] {
+        set cells {}
+        foreach cell [split [string map {\\| \x01} [string trim $line |]] |] {
+            lappend cells [string map {\x01 |} [string trim $cell]]
+        }
+        dict set found [lindex $cells 0] [list [lindex $cells 1] [lindex $cells 7]]
+    }
+    return $found
+}
+
+# The summary line that signoff sim prints for a bench at a corner, as
+# {figures fault}. figures is a list of name and printed value.
+proc crossings::read_summary {path bench corner} {
+    foreach line [split [slurp $path] \n] {
+        if {![regexp "^[list $bench] [list $corner](?: \\S+=\\S+)*: (.*)$" $line -> rest]} {
+            continue
+        }
+        set figures {}
+        foreach part [split [string map {", " \x01} $rest] \x01] {
+            if {![regexp {^(\w+)=(\S+)$} $part -> name value]} {
+                return [list {} $rest]
+            }
+            lappend figures $name $value
+        }
+        return [list $figures ""]
+    }
+    return [list {} "signoff printed no summary for this run"]
+}
+
+proc crossings::seconds {path} {
+    if {![file readable $path]} {
+        return ""
+    }
+    return [string trim [slurp $path]]
+}
+
+# ------------------------------------------------------------------------------
+# Formatting
+# ------------------------------------------------------------------------------
+
+proc crossings::number {value} {
+    if {![string is double -strict $value]} {
+        return $value
+    }
+    return [format %.5g $value]
+}
+
+proc crossings::limit_text {row} {
+    set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
+    set low [expr {[dict exists $row min] ? [dict get $row min] : ""}]
+    set high [expr {[dict exists $row max] ? [dict get $row max] : ""}]
+    if {$low ne "" && $high ne ""} {
+        return "$low to $high$unit"
+    }
+    if {$low ne ""} {
+        return "at least $low$unit"
+    }
+    return "at most $high$unit"
+}
+
+proc crossings::status_word {status} {
+    return [string trim [string map {" on the schematic" ""} $status]]
+}
+
+proc crossings::corner_text {corner} {
+    set passives [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
+    return [list [dict get $corner process] "[dict get $corner vdd] V" "[dict get $corner temp] C" $passives]
+}
+
+# An RST simple table. header is a list, rows a list of lists.
+proc crossings::table {header rows} {
+    set widths {}
+    foreach cell $header {
+        lappend widths [string length $cell]
+    }
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            if {[string length $cell] > [lindex $widths $index]} {
+                lset widths $index [string length $cell]
+            }
+            incr index
+        }
+    }
+    set rule {}
+    foreach width $widths {
+        lappend rule [string repeat = $width]
+    }
+    set rule [join $rule "  "]
+
+    set lines [list $rule [crossings::table_line $widths $header] $rule]
+    foreach row $rows {
+        lappend lines [crossings::table_line $widths $row]
+    }
+    lappend lines $rule
+    return [join $lines \n]
+}
+
+proc crossings::table_line {widths cells} {
+    set parts {}
+    set index 0
+    foreach width $widths {
+        set cell [lindex $cells $index]
+        lappend parts [format "%-*s" $width $cell]
+        incr index
+    }
+    return [string trimright [join $parts "  "]]
+}
+
+proc crossings::heading {text mark} {
+    return "$text\n[string repeat $mark [string length $text]]"
+}
+
+proc crossings::revision {} {
+    if {[catch {exec git rev-parse --short HEAD} commit]} {
+        return "an unknown revision"
+    }
+    if {[catch {exec git status --porcelain --untracked-files=no} changes] || $changes ne ""} {
+        return "commit $commit with uncommitted changes in the work tree"
+    }
+    return "commit $commit"
+}
+
+proc crossings::write {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+
+# Each probe holds the operating point of the bench after it. In normal
+# operation the OTA outputs sit near vocm, half a volt below vdd.
+set crossings::probes {held_op headroom loop_op stability}
+set crossings::latch_mv 100
+
+# The benches that ran on the latched solution at a corner, with the probe's
+# output level
+proc crossings::latched {work corner} {
+    set found {}
+    foreach {probe bench} $crossings::probes {
+        set log [file join $work $corner $probe.log]
+        if {![file exists $log]} {
+            continue
+        }
+        set figures [lindex [crossings::read_summary $log $probe $corner] 0]
+        if {[dict exists $figures output_below_vdd_mv]} {
+            set gap [dict get $figures output_below_vdd_mv]
+            if {[string is double -strict $gap] && $gap < $crossings::latch_mv} {
+                dict set found $bench $gap
+            }
+        }
+    }
+    return $found
+}
+
+# One result per figure that a bench printed at a corner, followed by any row
+# whose figure was not printed. Each is {bench figure value unit limit status}.
+proc crossings::bench_results {config work corner bench} {
+    set folder [file join $work $corner]
+    set log [file join $folder $bench.log]
+    lassign [crossings::read_summary $log $bench $corner] figures fault
+    set values [crossings::read_values [file join $folder $bench spec values.csv]]
+    set status [crossings::read_status [file join $folder $bench spec table.md]]
+
+    set rows {}
+    foreach row [crossings::tables_of $config spec] {
+        if {[string match "$bench.*" [dict get $row figure]]} {
+            dict set rows [lindex [split [dict get $row figure] .] 1] $row
+        }
+    }
+
+    set results {}
+    set shown {}
+    foreach {name printed} $figures {
+        if {![dict exists $rows $name]} {
+            lappend results [list $bench $name [crossings::number $printed] "" "" "" ""]
+            continue
+        }
+        lappend results [crossings::row_result $bench $name [dict get $rows $name] $values $status]
+        lappend shown $name
+    }
+    dict for {name row} $rows {
+        if {$name ni $shown} {
+            lappend results [crossings::row_result $bench $name $row $values $status]
+        }
+    }
+    return [list $results $fault]
+}
+
+proc crossings::row_result {bench name row values status} {
+    set numbers {}
+    foreach entry $values {
+        if {[lindex $entry 0] eq [dict get $row name]} {
+            lappend numbers [crossings::number [lindex $entry 2]]
+        }
+    }
+    set key [expr {[dict exists $row about] ? [dict get $row about] : [dict get $row name]}]
+    set word "not run"
+    if {[dict exists $status $key]} {
+        set word [crossings::status_word [lindex [dict get $status $key] 1]]
+    }
+    set value [expr {[llength $numbers] ? [join $numbers ", "] : "no value"}]
+    set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+    return [list $bench $name $value $unit [crossings::limit_text $row] $word [dict get $row name]]
+}
+
+proc crossings::report {config_path work output benches} {
+    set config [crossings::read_config $config_path]
+    set corners [crossings::tables_of $config corner]
+    set rows [crossings::tables_of $config spec]
+    set run "``make crossings`` (``signoff sim`` on $config_path at [crossings::revision])"
+
+    # results by corner
+    set summary {}
+    set sections {}
+    set times {}
+    set section 2
+    foreach corner $corners {
+        set name [dict get $corner name]
+        lassign [crossings::corner_text $corner] process supply temperature passives
+        set latched [crossings::latched $work $name]
+        set lines {}
+        set faults {}
+        set ran 0
+        foreach bench $benches {
+            if {![file exists [file join $work $name $bench.log]]} {
+                continue
+            }
+            incr ran
+            lassign [crossings::bench_results $config $work $name $bench] results fault
+            foreach result $results {
+                lassign $result - figure value unit limit status row
+                if {$status ne "" && [dict exists $latched $bench]} {
+                    set status "$status, latched"
+                    lset result 5 $status
+                }
+                if {$row ne ""} {
+                    dict set summary $row/$name [list $value $status]
+                }
+                lappend lines [lrange $result 0 5]
+            }
+            if {$fault ne ""} {
+                lappend faults "$bench: $fault"
+            }
+            dict set times $bench $name [crossings::seconds [file join $work $name $bench.seconds]]
+        }
+        if {!$ran} {
+            continue
+        }
+        incr section
+        set text [crossings::heading "$section. Crossing $name" =]
+        append text "\n\n$name is $process at $supply and $temperature with the passives (res, cap,\n"
+        append text "hbt) at $passives. The table lists every figure that the benches printed there\n"
+        append text "in ``make crossings``, from the schematic, with the limit and status of each\n"
+        append text "row.\n\n"
+        append text [crossings::table {Bench Figure Value Unit Limit Status} $lines]
+        append text \n
+        dict for {bench gap} $latched {
+            append text "\nThe $bench run is on the latched operating point. Its probe puts the OTA\n"
+            append text "outputs [crossings::number $gap] mV below vdd, so its figures describe that state and not\n"
+            append text "the amplifier.\n"
+        }
+        if {[llength $faults]} {
+            append text "\nThe runs below gave no figures. Each is given with what signoff reported.\n\n"
+            foreach fault $faults {
+                append text "* $fault\n"
+            }
+        }
+        lappend sections $text
+    }
+
+    # overview of the rows
+    set overview {}
+    set header {Row Limit}
+    foreach corner $corners {
+        lappend header [dict get $corner name]
+    }
+    set misses {}
+    foreach row $rows {
+        set line [list [dict get $row name] [crossings::limit_text $row]]
+        foreach corner $corners {
+            set key [dict get $row name]/[dict get $corner name]
+            if {![dict exists $summary $key]} {
+                lappend line "-"
+                continue
+            }
+            lassign [dict get $summary $key] value status
+            if {$status eq "met"} {
+                lappend line $value
+                continue
+            }
+            if {$value eq "no value"} {
+                lappend line "($status)"
+            } else {
+                lappend line "$value ($status)"
+            }
+            lappend misses "[dict get $row name] at [dict get $corner name]"
+        }
+        lappend overview $line
+    }
+
+    set title "Eggmar crossing corners, schematic results"
+    set text ".. Generated by scripts/crossings_table.tcl from ``make crossings``. Edit the\n"
+    append text "   configuration or the script and run the target again, not this file.\n\n"
+    append text "[string repeat = [string length $title]]\n$title\n[string repeat = [string length $title]]\n\n"
+    append text [crossings::heading "1. Scope" =]\n\n
+    append text "The specification allows a supply of 1.08 V to 1.32 V at any temperature from\n"
+    append text "0 C to 85 C, while the sign-off corners pair slow transistors with low supply\n"
+    append text "and cold, and fast ones with high supply and hot. Each block's shortest bench\n"
+    append text "is therefore run once at the crossings below, and the whole circuit is run at\n"
+    append text "the two hot ones, where gain and self-test are at risk. Every figure in this\n"
+    append text "document comes from the schematic in $run.\n"
+    append text "The limits are those of the sign-off configuration and its specification.\n"
+    append text "This document is generated by scripts/crossings_table.tcl.\n\n"
+    append text "The crossings are listed below.\n\n"
+    set list {}
+    foreach corner $corners {
+        lappend list [list [dict get $corner name] {*}[crossings::corner_text $corner]]
+    }
+    append text [crossings::table {Crossing Process Supply Temperature Passives} $list]\n\n
+    append text "Each block is judged by the benches below.\n\n"
+    append text [crossings::table {Block Bench} {
+        {bias startup}
+        {pseudo_res pseudo}
+        {"ota, cmfb, nulamp" "stability, stability_reset, headroom"}
+        {"chop_in, cap_array, chop_out" "gain at 1 kHz"}
+        {"st_drv, clkgen" selftest}
+        {"whole circuit" "function, at slow_hot and fast_hot_low"}
+    }]\n\n
+    append text "Some rows of the specification are left out. Supply power and the typical\n"
+    append text "whole-circuit gain are specified at tt alone (the function bench still prints\n"
+    append text "power_uw), noise and offset have no bench in this set, and THD, the model\n"
+    append text "gain, the sequencer bench, the reset test and the flow rows have no bench\n"
+    append text "built yet.\n\n"
+    append text "The .op-based benches can settle on a second operating point of the closed\n"
+    append text "loop, with the OTA outputs at vdd and the inputs high. The probes held_op and\n"
+    append text "loop_op solve the same operating points as headroom and stability and print\n"
+    append text "the OTA output and input levels below vdd. Where the outputs lie within\n"
+    append text "$crossings::latch_mv mV of vdd, the bench's rows are marked latched.\n\n"
+
+    append text [crossings::heading "2. Summary" =]\n\n
+    append text "The table gives each row's value at every crossing, from the schematic in\n"
+    append text "``make crossings``. A value is met unless its status is given. The startup\n"
+    append text "bench prints its figures for the 1 us ramp and then for the 1 ms ramp, and\n"
+    append text "both are given.\n\n"
+    append text [crossings::table $header $overview]\n\n
+    if {[llength $misses]} {
+        append text "The rows below are missed, have no value or ran on the latched operating\n"
+        append text "point.\n\n"
+        foreach miss $misses {
+            append text "* $miss\n"
+        }
+        append text \n
+    } else {
+        append text "Every row is met at every crossing where it was run.\n\n"
+    }
+
+    append text [join $sections \n]
+    incr section
+    append text \n[crossings::heading "$section. Run times" =]\n\n
+    append text "Each run used one ngspice process with one thread, at most four at once. The\n"
+    append text "table gives the wall time of each run of ``make crossings`` in seconds.\n\n"
+    set header {Bench}
+    foreach corner $corners {
+        lappend header [dict get $corner name]
+    }
+    set lines {}
+    dict for {bench row} $times {
+        set line [list $bench]
+        foreach corner $corners {
+            set name [dict get $corner name]
+            lappend line [expr {[dict exists $row $name] ? [dict get $row $name] : "-"}]
+        }
+        lappend lines $line
+    }
+    append text [crossings::table $header $lines]\n
+    crossings::write $output $text
+}
+
+# ------------------------------------------------------------------------------
+# Mismatch
+# ------------------------------------------------------------------------------
+
+proc crossings::mismatch {config_path work output} {
+    set config [crossings::read_config $config_path]
+    set corner [lindex [crossings::tables_of $config corner] 0]
+    foreach row [crossings::tables_of $config spec] {
+        if {[dict exists $row samples]} {
+            break
+        }
+    }
+    set low [expr {[dict exists $row min] ? [dict get $row min] : "-Inf"}]
+    set high [expr {[dict exists $row max] ? [dict get $row max] : "Inf"}]
+    set unit [dict get $row unit]
+    set run "``make selftest-mismatch`` (``signoff sim`` on $config_path at [crossings::revision])"
+
+    set samples {}
+    foreach entry [crossings::read_values [file join $work run spec values.csv]] {
+        lassign $entry name where value
+        if {$name eq [dict get $row name] && [regexp {sample (\d+)} $where -> sample]} {
+            lappend samples [list $sample $value]
+        }
+    }
+    set samples [lsort -integer -index 0 $samples]
+
+    # Each sample is marked against the row's limits here, because signoff
+    # states only the row's status over all samples.
+    set count [llength $samples]
+    set status [crossings::read_status [file join $work run spec table.md]]
+    set key [expr {[dict exists $row about] ? [dict get $row about] : [dict get $row name]}]
+    set verdict [expr {[dict exists $status $key] ? [crossings::status_word [lindex [dict get $status $key] 1]] : "not run"}]
+
+    # statistics and worst sample
+    set lines {}
+    set misses {}
+    set sum 0.0
+    set worst {}
+    foreach pair $samples {
+        lassign $pair sample value
+        set margin [expr {min($value - $low, $high - $value)}]
+        set word [expr {$margin >= 0 ? "met" : "missed"}]
+        if {$margin < 0} {
+            lappend misses $sample
+        }
+        if {$worst eq "" || $margin < [lindex $worst 2]} {
+            set worst [list $sample $value $margin]
+        }
+        set sum [expr {$sum + $value}]
+        lappend lines [list $sample [crossings::number $value] [format %.3f $margin] $word]
+    }
+    set facts {}
+    if {$count >= 2} {
+        set mean [expr {$sum / $count}]
+        set squares 0.0
+        foreach pair $samples {
+            set squares [expr {$squares + ([lindex $pair 1] - $mean) ** 2}]
+        }
+        set sigma [expr {sqrt($squares / ($count - 1))}]
+        lappend facts [list Samples $count ""]
+        lappend facts [list Mean [format %.3f $mean] $unit]
+        lappend facts [list Sigma [format %.3f $sigma] $unit]
+        lappend facts [list "Mean - 3 sigma" [format %.3f [expr {$mean - 3 * $sigma}]] $unit]
+        lappend facts [list "Mean + 3 sigma" [format %.3f [expr {$mean + 3 * $sigma}]] $unit]
+        lappend facts [list "Worst sample" "[lindex $worst 0], [crossings::number [lindex $worst 1]]" $unit]
+        lappend facts [list "Samples missed" [llength $misses] ""]
+        lappend facts [list "Row status from signoff" $verdict ""]
+    }
+
+    set text ".. Generated by scripts/crossings_table.tcl from ``make selftest-mismatch``.\n"
+    append text "   Edit the configuration or the script and run the target again, not this file.\n\n"
+    set title "Eggmar self-test over mismatch, schematic results"
+    append text "[string repeat = [string length $title]]\n$title\n[string repeat = [string length $title]]\n\n"
+    append text [crossings::heading "1. Scope" =]\n\n
+    append text "The self-test injects the charge of a 1 mV input through one unit capacitor\n"
+    append text "per side, so the output step depends on the match of that unit to the\n"
+    append text "feedback capacitors and on the switches around it. The selftest bench, with\n"
+    append text "eggmar_seq in the run, is simulated for $count mismatch samples with fixed seeds\n"
+    append text "at [dict get $corner name] ([join [lrange [crossings::corner_text $corner] 0 2] {, }]). Every figure in\n"
+    append text "this document comes from $run, on the schematic.\n"
+    append text "The limit is that of the self-test row of the specification, [crossings::limit_text $row].\n"
+    append text "This document is generated by scripts/crossings_table.tcl.\n\n"
+
+    append text [crossings::heading "2. Summary" =]\n\n
+    append text "The statistics of the self-test output over the samples are given below.\n"
+    append text "Sigma is the sample standard deviation.\n\n"
+    append text [crossings::table {Quantity Value Unit} $facts]\n\n
+    if {[llength $misses]} {
+        append text "The samples [join $misses {, }] miss the limit and are listed as missed below.\n\n"
+    } else {
+        append text "Every sample meets the limit.\n\n"
+    }
+
+    append text [crossings::heading "3. Samples" =]\n\n
+    append text "The table lists the self-test output of every sample in $unit, and its margin\n"
+    append text "to the nearer limit (negative where the sample misses).\n\n"
+    append text [crossings::table [list Sample "selftest_mv" "Margin ($unit)" Status] $lines]\n
+    crossings::write $output $text
+}
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+lassign $argv mode config work output
+switch -- $mode {
+    crossings {
+        crossings::report $config $work $output [lrange $argv 4 end]
+    }
+    mismatch {
+        crossings::mismatch $config $work $output
+    }
+    default {
+        puts stderr "usage: crossings_table.tcl crossings|mismatch CONFIG WORK OUTPUT ?BENCH ...?"
+        exit 1
+    }
+}
