@@ -7,7 +7,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
 .PHONY: all osdi rtl netlists check test signoff function plots clean
 
-all: osdi rtl netlists
+all: osdi rtl netlists layout
 
 # ------------------------------------------------------------------------------
 # Build from source

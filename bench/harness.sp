@@ -33,7 +33,8 @@ cload_p outp 0 2p
 cload_n outn 0 2p
 
 * solver
-* A mismatch sample stalled the time step at a chopper edge. A 1 TOhm shunt
-* on every node cured it and draws at most 1.3 pA, below the leakage currents
-* that these benches resolve.
-.options method=gear reltol=1e-4 rshunt=1e12
+* Mismatch samples and some corners stalled the time step at a chopper edge
+* (reported at vref or the bridge top). A 1 TOhm shunt on every node and a
+* tighter current and charge tolerance cured it. The shunt draws at most
+* 1.3 pA, below the leakage currents that these benches resolve.
+.options method=gear reltol=1e-4 rshunt=1e12 abstol=1e-13 chgtol=1e-16

@@ -5,6 +5,10 @@ Eggmar pseudo-resistor over the feedback voltage range
 * b sits at vocm and a is swept 0.2 V either side. The figure is the least
 * V/I over |V| of 10 mV and more, and the slope at zero.
 
+* The pseudo-resistor is part of the drawn core, so its schematic is read
+* here. Capacitance-only extraction does not change a DC sweep.
+.include spice/pseudo_res.sp
+
 * supply and bias
 vsupply vdd 0 {vdd}
 xbias vbp vbn vocm vg vt wb vdd 0 bias

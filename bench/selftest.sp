@@ -3,13 +3,19 @@ Eggmar self-test sequence with the sequencer in the loop
 * selftest.sp   One self-test sequence run by eggmar_seq
 * ==============================================================================
 * eggmar_seq runs in Icarus through d_cosim, clocked by the chopper clock.
-* start rises at 155 us and is taken at 200 us, st_inj follows 8 cycles later
-* (600 us) and lasts 16 cycles. The read windows follow the measured st_inj
-* edges: the step is read over the last 8 injection cycles against the 4
-* cycles of input short before injection.
+* start rises at 1105 us and is taken at 1150 us, st_inj follows 8 cycles
+* later (1550 us) and lasts 16 cycles. The read windows follow the measured
+* st_inj edges: the step is read over the last 8 injection cycles against the
+* 4 cycles of input short before injection.
+*
+* The self-test starts 1 ms after reset release. At release the OTA output
+* steps by 100 times the input difference that reset left, and by the
+* mismatch of the null sinks times the common-mode charge they remove. That
+* step decays through the pseudo-resistors in about 0.3 ms, and its slope
+* reads as a step of several millivolts in a sequence started earlier.
 
 .param trelease=110u
-.param tstop=1450u
+.param tstop=2400u
 .csparam tstop={tstop}
 .include bench/harness.sp
 
@@ -17,7 +23,7 @@ Eggmar self-test sequence with the sequencer in the loop
 vsignal sig 0 0
 
 * start
-vstart_src start_in 0 pwl(0 0 155u 0 155.05u {vdd})
+vstart_src start_in 0 pwl(0 0 1105u 0 1105.05u {vdd})
 rstart     start_in start 1k
 
 * sequencer

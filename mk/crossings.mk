@@ -8,7 +8,7 @@ CROSSINGS_WORK    := build/crossings-work
 CROSSINGS_JOBS    := 4
 
 CROSSINGS_CORNERS := slow_hot fast_hot_low fast_cold slow_cold_bcs fast_hot_wcs
-CROSSINGS_BENCHES := startup pseudo loop_op stability stability_reset held_op headroom gain selftest
+CROSSINGS_BENCHES := startup pseudo held_op stability stability_reset stability_null headroom gain selftest
 CROSSINGS_WHOLE   := slow_hot fast_hot_low
 
 CROSSINGS_DESIGN  := $(wildcard spice/*.sp bench/*.sp bench/sensor/*) signoff/crossings/design.toml \
@@ -20,6 +20,12 @@ CROSSINGS_RUNS    := $(foreach corner,$(CROSSINGS_CORNERS),$(foreach bench,$(CRO
 
 MISMATCH_RUN      := $(CROSSINGS_WORK)/selftest_mismatch/selftest.log
 
+# The commit, a hash of the circuit files and the uncommitted changes at the
+# start of a run. signoff reads the circuit once, when a run starts.
+CROSSINGS_TRACKED := spice bench rtl scripts/midphase.tcl signoff/crossings
+CROSSINGS_STAMP    = { echo "$$(git rev-parse --short HEAD) $$(find $(CROSSINGS_TRACKED) -type f | sort | xargs cat | md5sum | cut -c1-12)"; \
+                       git status --porcelain --untracked-files=no -- $(CROSSINGS_TRACKED); } > $(1) 2>/dev/null || true
+
 .PHONY: crossings crossings-runs selftest-mismatch
 
 # ------------------------------------------------------------------------------
@@ -28,7 +34,7 @@ MISMATCH_RUN      := $(CROSSINGS_WORK)/selftest_mismatch/selftest.log
 
 # The runs are made by a second make so that at most four run at once
 # whatever -j the outer make was given.
-crossings: all
+crossings:
 	$(MAKE) --no-print-directory -j$(CROSSINGS_JOBS) crossings-runs
 	tclsh scripts/crossings_table.tcl crossings $(CROSSINGS_CONFIG) $(CROSSINGS_WORK)/crossings \
 	    doc/crossings.rst $(CROSSINGS_BENCHES) function
@@ -40,8 +46,9 @@ crossings-runs: $(CROSSINGS_RUNS)
 $(CROSSINGS_WORK)/crossings/%.log: $(CROSSINGS_DESIGN) $(CROSSINGS_CONFIG) $(wildcard signoff/crossings/*.sp)
 	@mkdir -p $(@D)
 	@echo "crossings: $(*F) at $(*D)"
+	@$(call CROSSINGS_STAMP,$(basename $@).revision)
 	@start=$$(date +%s); status=0; \
-	signoff sim $(CROSSINGS_CONFIG) $(*F) --corner $(*D) --samples 0 -j 1 --out $(basename $@) \
+	signoff sim $(CROSSINGS_CONFIG) $(*F) --corner $(*D) --samples 0 --schematic -j 1 --out $(basename $@) \
 	    > $@.part 2>&1 || status=$$?; \
 	echo $$(( $$(date +%s) - start )) > $(basename $@).seconds; \
 	if [ $$status -gt 1 ]; then cat $@.part; exit $$status; fi; \
@@ -51,15 +58,16 @@ $(CROSSINGS_WORK)/crossings/%.log: $(CROSSINGS_DESIGN) $(CROSSINGS_CONFIG) $(wil
 # Self-test over mismatch
 # ------------------------------------------------------------------------------
 
-selftest-mismatch: all $(MISMATCH_RUN)
+selftest-mismatch: $(MISMATCH_RUN)
 	tclsh scripts/crossings_table.tcl mismatch $(MISMATCH_CONFIG) $(CROSSINGS_WORK)/selftest_mismatch \
 	    doc/selftest_mismatch.rst
 
 $(MISMATCH_RUN): $(CROSSINGS_DESIGN) $(MISMATCH_CONFIG)
 	@mkdir -p $(@D)
 	@echo "selftest-mismatch: 30 samples at tt"
+	@$(call CROSSINGS_STAMP,$(@D)/run.revision)
 	@start=$$(date +%s); status=0; \
-	signoff sim $(MISMATCH_CONFIG) selftest -j $(CROSSINGS_JOBS) --out $(@D)/run > $@.part 2>&1 || status=$$?; \
+	signoff sim $(MISMATCH_CONFIG) selftest --schematic -j $(CROSSINGS_JOBS) --out $(@D)/run > $@.part 2>&1 || status=$$?; \
 	echo $$(( $$(date +%s) - start )) > $(@D)/run.seconds; \
 	if [ $$status -gt 1 ]; then cat $@.part; exit $$status; fi; \
 	mv $@.part $@

@@ -89,7 +89,8 @@ proc crossings::read_status {path} {
 # {figures fault}. figures is a list of name and printed value.
 proc crossings::read_summary {path bench corner} {
     foreach line [split [slurp $path] \n] {
-        if {![regexp "^[list $bench] [list $corner](?: \\S+=\\S+)*: (.*)$" $line -> rest]} {
+        set label [regsub -all {[][{}()*+?.\\^$|]} "$bench $corner" {\\&}]
+        if {![regexp "^${label}(?: \\S+=\\S+)*: (.*)$" $line -> rest]} {
             continue
         }
         set figures {}
@@ -184,18 +185,61 @@ proc crossings::table_line {widths cells} {
     return [string trimright [join $parts "  "]]
 }
 
+# One paragraph, filled to 79 columns and followed by a blank line
+proc crossings::paragraph {text} {
+    set lines {}
+    set line ""
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {$line ne "" && [string length "$line $word"] > 79} {
+            lappend lines $line
+            set line $word
+        } elseif {$line eq ""} {
+            set line $word
+        } else {
+            append line " $word"
+        }
+    }
+    lappend lines $line
+    return "[join $lines \n]\n\n"
+}
+
 proc crossings::heading {text mark} {
     return "$text\n[string repeat $mark [string length $text]]"
 }
 
-proc crossings::revision {} {
-    if {[catch {exec git rev-parse --short HEAD} commit]} {
-        return "an unknown revision"
+# The commits and changed files that the runs started from, and the number
+# of different circuit states among them, from the .revision file that the
+# make fragment writes beside each run
+proc crossings::revision {paths} {
+    set commits {}
+    set changed {}
+    set states {}
+    foreach path $paths {
+        if {![file readable $path]} {
+            continue
+        }
+        set lines [split [string trim [slurp $path]] \n]
+        lassign [lindex $lines 0] commit state
+        if {$commit ne "" && $commit ni $commits} {
+            lappend commits $commit
+        }
+        if {$state ne "" && $state ni $states} {
+            lappend states $state
+        }
+        foreach line [lrange $lines 1 end] {
+            if {[lindex $line end] ni $changed} {
+                lappend changed [lindex $line end]
+            }
+        }
     }
-    if {[catch {exec git status --porcelain --untracked-files=no} changes] || $changes ne ""} {
-        return "commit $commit with uncommitted changes in the work tree"
+    if {![llength $commits]} {
+        return [list "an unrecorded revision" 0]
     }
-    return "commit $commit"
+    set text "commit [join $commits { and }]"
+    if {[llength $changed]} {
+        append text " with uncommitted changes to [join [lsort $changed] {, }]"
+    }
+    return [list $text [llength $states]]
 }
 
 proc crossings::write {path text} {
@@ -209,16 +253,16 @@ proc crossings::write {path text} {
 # Crossings
 # ------------------------------------------------------------------------------
 
-# Each probe holds the operating point of the bench after it. In normal
-# operation the OTA outputs sit near vocm, half a volt below vdd.
-set crossings::probes {held_op headroom loop_op stability}
+# Each probe solves the operating point of the benches listed with it. In
+# normal operation the OTA outputs sit near vocm, about half a volt below vdd.
+set crossings::probes {held_op {headroom stability stability_null}}
 set crossings::latch_mv 100
 
 # The benches that ran on the latched solution at a corner, with the probe's
 # output level
 proc crossings::latched {work corner} {
     set found {}
-    foreach {probe bench} $crossings::probes {
+    foreach {probe benches} $crossings::probes {
         set log [file join $work $corner $probe.log]
         if {![file exists $log]} {
             continue
@@ -227,7 +271,9 @@ proc crossings::latched {work corner} {
         if {[dict exists $figures output_below_vdd_mv]} {
             set gap [dict get $figures output_below_vdd_mv]
             if {[string is double -strict $gap] && $gap < $crossings::latch_mv} {
-                dict set found $bench $gap
+                foreach bench $benches {
+                    dict set found $bench $gap
+                }
             }
         }
     }
@@ -289,7 +335,8 @@ proc crossings::report {config_path work output benches} {
     set config [crossings::read_config $config_path]
     set corners [crossings::tables_of $config corner]
     set rows [crossings::tables_of $config spec]
-    set run "``make crossings`` (``signoff sim`` on $config_path at [crossings::revision])"
+    lassign [crossings::revision [glob -nocomplain [file join $work * *.revision]]] revision states
+    set run "``make crossings`` (``signoff sim`` on $config_path, started from $revision)"
 
     # results by corner
     set summary {}
@@ -330,19 +377,14 @@ proc crossings::report {config_path work output benches} {
         }
         incr section
         set text [crossings::heading "$section. Crossing $name" =]
-        append text "\n\n$name is $process at $supply and $temperature with the passives (res, cap,\n"
-        append text "hbt) at $passives. The table lists every figure that the benches printed there\n"
-        append text "in ``make crossings``, from the schematic, with the limit and status of each\n"
-        append text "row.\n\n"
-        append text [crossings::table {Bench Figure Value Unit Limit Status} $lines]
-        append text \n
-        dict for {bench gap} $latched {
-            append text "\nThe $bench run is on the latched operating point. Its probe puts the OTA\n"
-            append text "outputs [crossings::number $gap] mV below vdd, so its figures describe that state and not\n"
-            append text "the amplifier.\n"
+        append text \n\n[crossings::paragraph "$name is $process at $supply and $temperature with the passives (res, cap, hbt) at $passives. The table lists every figure that the benches printed there in ``make crossings``, from the schematic, with the limit and status of each row."]
+        append text [crossings::table {Bench Figure Value Unit Limit Status} $lines]\n
+        if {[dict size $latched]} {
+            set gap [crossings::number [lindex [dict values $latched] 0]]
+            append text \n[crossings::paragraph "The held_op probe puts the OTA outputs $gap mV below vdd, so [join [dict keys $latched] {, }] ran on the latched operating point. Their figures describe that state and not the amplifier."]
         }
         if {[llength $faults]} {
-            append text "\nThe runs below gave no figures. Each is given with what signoff reported.\n\n"
+            append text \n[crossings::paragraph "The runs below gave no figures. Each is given with what signoff reported."]
             foreach fault $faults {
                 append text "* $fault\n"
             }
@@ -385,62 +427,46 @@ proc crossings::report {config_path work output benches} {
     append text "   configuration or the script and run the target again, not this file.\n\n"
     append text "[string repeat = [string length $title]]\n$title\n[string repeat = [string length $title]]\n\n"
     append text [crossings::heading "1. Scope" =]\n\n
-    append text "The specification allows a supply of 1.08 V to 1.32 V at any temperature from\n"
-    append text "0 C to 85 C, while the sign-off corners pair slow transistors with low supply\n"
-    append text "and cold, and fast ones with high supply and hot. Each block's shortest bench\n"
-    append text "is therefore run once at the crossings below, and the whole circuit is run at\n"
-    append text "the two hot ones, where gain and self-test are at risk. Every figure in this\n"
-    append text "document comes from the schematic in $run.\n"
-    append text "The limits are those of the sign-off configuration and its specification.\n"
-    append text "This document is generated by scripts/crossings_table.tcl.\n\n"
-    append text "The crossings are listed below.\n\n"
+    append text [crossings::paragraph "The specification allows a supply of 1.08 V to 1.32 V at any temperature from 0 C to 85 C, while the sign-off corners pair slow transistors with low supply and cold, and fast ones with high supply and hot. Each block's shortest bench is therefore run once at the crossings below, and the whole circuit is run at the two hot ones, where gain and self-test are at risk. Every figure in this document comes from the schematic in $run. The limits are those of the sign-off configuration and its specification. This document is generated by scripts/crossings_table.tcl."]
+    if {$states > 1} {
+        append text [crossings::paragraph "The circuit files changed between runs, so the runs started from $states different states of them and the crossings may not compare like with like. The record should be made again on a tree that nobody edits meanwhile."]
+    }
+    append text [crossings::paragraph "The crossings are listed below."]
     set list {}
     foreach corner $corners {
         lappend list [list [dict get $corner name] {*}[crossings::corner_text $corner]]
     }
     append text [crossings::table {Crossing Process Supply Temperature Passives} $list]\n\n
-    append text "Each block is judged by the benches below.\n\n"
+    append text [crossings::paragraph "Each block is judged by the benches below."]
     append text [crossings::table {Block Bench} {
         {bias startup}
         {pseudo_res pseudo}
-        {"ota, cmfb, nulamp" "stability, stability_reset, headroom"}
+        {"ota, cmfb" "stability, stability_reset, headroom"}
+        {nulamp "stability, stability_reset, headroom, stability_null"}
         {"chop_in, cap_array, chop_out" "gain at 1 kHz"}
         {"st_drv, clkgen" selftest}
         {"whole circuit" "function, at slow_hot and fast_hot_low"}
     }]\n\n
-    append text "Some rows of the specification are left out. Supply power and the typical\n"
-    append text "whole-circuit gain are specified at tt alone (the function bench still prints\n"
-    append text "power_uw), noise and offset have no bench in this set, and THD, the model\n"
-    append text "gain, the sequencer bench, the reset test and the flow rows have no bench\n"
-    append text "built yet.\n\n"
-    append text "The .op-based benches can settle on a second operating point of the closed\n"
-    append text "loop, with the OTA outputs at vdd and the inputs high. The probes held_op and\n"
-    append text "loop_op solve the same operating points as headroom and stability and print\n"
-    append text "the OTA output and input levels below vdd. Where the outputs lie within\n"
-    append text "$crossings::latch_mv mV of vdd, the bench's rows are marked latched.\n\n"
+    append text [crossings::paragraph "Some rows of the specification are left out. Supply power and the typical whole-circuit gain are specified at tt alone (the function bench still prints power_uw), noise and offset have no bench in this set, and THD, the model gain, the sequencer bench, the reset test and the flow rows have no bench built yet."]
+    append text [crossings::paragraph "The .op-based benches can settle on a second operating point of the closed loop, with the OTA outputs at vdd and the inputs high. The probe held_op solves the operating point that headroom, stability and stability_null share and prints the OTA output and input levels below vdd. Where the outputs lie within $crossings::latch_mv mV of vdd, the rows of those benches are marked latched."]
 
     append text [crossings::heading "2. Summary" =]\n\n
-    append text "The table gives each row's value at every crossing, from the schematic in\n"
-    append text "``make crossings``. A value is met unless its status is given. The startup\n"
-    append text "bench prints its figures for the 1 us ramp and then for the 1 ms ramp, and\n"
-    append text "both are given.\n\n"
+    append text [crossings::paragraph "The table gives each row's value at every crossing, from the schematic in ``make crossings``. A value is met unless its status is given. The startup bench prints its figures for the 1 us ramp and then for the 1 ms ramp, and both are given."]
     append text [crossings::table $header $overview]\n\n
     if {[llength $misses]} {
-        append text "The rows below are missed, have no value or ran on the latched operating\n"
-        append text "point.\n\n"
+        append text [crossings::paragraph "The rows below are missed, have no value or ran on the latched operating point."]
         foreach miss $misses {
             append text "* $miss\n"
         }
         append text \n
     } else {
-        append text "Every row is met at every crossing where it was run.\n\n"
+        append text [crossings::paragraph "Every row is met at every crossing where it was run."]
     }
 
     append text [join $sections \n]
     incr section
     append text \n[crossings::heading "$section. Run times" =]\n\n
-    append text "Each run used one ngspice process with one thread, at most four at once. The\n"
-    append text "table gives the wall time of each run of ``make crossings`` in seconds.\n\n"
+    append text [crossings::paragraph "Each run used one ngspice process with one thread, at most four at once. The table gives the wall time of each run of ``make crossings`` in seconds."]
     set header {Bench}
     foreach corner $corners {
         lappend header [dict get $corner name]
@@ -473,31 +499,45 @@ proc crossings::mismatch {config_path work output} {
     set low [expr {[dict exists $row min] ? [dict get $row min] : "-Inf"}]
     set high [expr {[dict exists $row max] ? [dict get $row max] : "Inf"}]
     set unit [dict get $row unit]
-    set run "``make selftest-mismatch`` (``signoff sim`` on $config_path at [crossings::revision])"
+    set run "``make selftest-mismatch`` (``signoff sim`` on $config_path, started from [lindex [crossings::revision [list [file join $work run.revision]]] 0])"
 
+    # samples
+    # values.csv is empty when any sample failed, so each sample's figure is
+    # read from its own run folder, as its post script printed it.
+    lassign [split [dict get $row figure] .] bench quantity
     set samples {}
-    foreach entry [crossings::read_values [file join $work run spec values.csv]] {
-        lassign $entry name where value
-        if {$name eq [dict get $row name] && [regexp {sample (\d+)} $where -> sample]} {
-            lappend samples [list $sample $value]
+    foreach folder [glob -nocomplain -type d [file join $work run spec $bench *sample_*]] {
+        regexp {sample_(\d+)$} $folder -> sample
+        set value ""
+        foreach name {post.log run.log} {
+            set log [file join $folder $name]
+            if {$value eq "" && [file readable $log]} {
+                regexp -line "^\\s*$quantity\\s*=\\s*(\\S+)" [slurp $log] -> value
+            }
         }
+        lappend samples [list $sample $value]
     }
     set samples [lsort -integer -index 0 $samples]
-
-    # Each sample is marked against the row's limits here, because signoff
-    # states only the row's status over all samples.
     set count [llength $samples]
     set status [crossings::read_status [file join $work run spec table.md]]
     set key [expr {[dict exists $row about] ? [dict get $row about] : [dict get $row name]}]
     set verdict [expr {[dict exists $status $key] ? [crossings::status_word [lindex [dict get $status $key] 1]] : "not run"}]
+    lassign [crossings::read_summary [file join $work $bench.log] $bench "[dict get $corner name] mismatch"] - fault
 
-    # statistics and worst sample
+    # Each sample is marked against the row's limits here, because signoff
+    # states only the row's status over all samples.
     set lines {}
     set misses {}
-    set sum 0.0
+    set failed {}
+    set numbers {}
     set worst {}
     foreach pair $samples {
         lassign $pair sample value
+        if {![string is double -strict $value]} {
+            lappend failed $sample
+            lappend lines [list $sample "no value" "" "failed run"]
+            continue
+        }
         set margin [expr {min($value - $low, $high - $value)}]
         set word [expr {$margin >= 0 ? "met" : "missed"}]
         if {$margin < 0} {
@@ -506,24 +546,27 @@ proc crossings::mismatch {config_path work output} {
         if {$worst eq "" || $margin < [lindex $worst 2]} {
             set worst [list $sample $value $margin]
         }
-        set sum [expr {$sum + $value}]
+        lappend numbers $value
         lappend lines [list $sample [crossings::number $value] [format %.3f $margin] $word]
     }
     set facts {}
-    if {$count >= 2} {
-        set mean [expr {$sum / $count}]
+    set measured [llength $numbers]
+    if {$measured >= 2} {
+        set mean [expr {[tcl::mathop::+ {*}$numbers] / double($measured)}]
         set squares 0.0
-        foreach pair $samples {
-            set squares [expr {$squares + ([lindex $pair 1] - $mean) ** 2}]
+        foreach value $numbers {
+            set squares [expr {$squares + ($value - $mean) ** 2}]
         }
-        set sigma [expr {sqrt($squares / ($count - 1))}]
+        set sigma [expr {sqrt($squares / ($measured - 1))}]
         lappend facts [list Samples $count ""]
+        lappend facts [list "Samples with a value" $measured ""]
         lappend facts [list Mean [format %.3f $mean] $unit]
         lappend facts [list Sigma [format %.3f $sigma] $unit]
         lappend facts [list "Mean - 3 sigma" [format %.3f [expr {$mean - 3 * $sigma}]] $unit]
         lappend facts [list "Mean + 3 sigma" [format %.3f [expr {$mean + 3 * $sigma}]] $unit]
-        lappend facts [list "Worst sample" "[lindex $worst 0], [crossings::number [lindex $worst 1]]" $unit]
+        lappend facts [list "Worst sample with a value" "[lindex $worst 0], [crossings::number [lindex $worst 1]]" $unit]
         lappend facts [list "Samples missed" [llength $misses] ""]
+        lappend facts [list "Samples failed" [llength $failed] ""]
         lappend facts [list "Row status from signoff" $verdict ""]
     }
 
@@ -532,28 +575,32 @@ proc crossings::mismatch {config_path work output} {
     set title "Eggmar self-test over mismatch, schematic results"
     append text "[string repeat = [string length $title]]\n$title\n[string repeat = [string length $title]]\n\n"
     append text [crossings::heading "1. Scope" =]\n\n
-    append text "The self-test injects the charge of a 1 mV input through one unit capacitor\n"
-    append text "per side, so the output step depends on the match of that unit to the\n"
-    append text "feedback capacitors and on the switches around it. The selftest bench, with\n"
-    append text "eggmar_seq in the run, is simulated for $count mismatch samples with fixed seeds\n"
-    append text "at [dict get $corner name] ([join [lrange [crossings::corner_text $corner] 0 2] {, }]). Every figure in\n"
-    append text "this document comes from $run, on the schematic.\n"
-    append text "The limit is that of the self-test row of the specification, [crossings::limit_text $row].\n"
-    append text "This document is generated by scripts/crossings_table.tcl.\n\n"
+    append text [crossings::paragraph "The self-test injects the charge of a 1 mV input through one unit capacitor per side, so the output step depends on the match of that unit to the feedback capacitors and on the switches around it. The selftest bench, with eggmar_seq in the run, is simulated for $count mismatch samples with fixed seeds (sample N uses seed N) at [dict get $corner name] ([join [lrange [crossings::corner_text $corner] 0 2] {, }]). Every figure in this document comes from $run, on the schematic. The limit is that of the self-test row of the specification, [crossings::limit_text $row]. This document is generated by scripts/crossings_table.tcl."]
 
     append text [crossings::heading "2. Summary" =]\n\n
-    append text "The statistics of the self-test output over the samples are given below.\n"
-    append text "Sigma is the sample standard deviation.\n\n"
+    append text [crossings::paragraph "The statistics of the self-test output over the samples with a value are given below. Sigma is the sample standard deviation."]
     append text [crossings::table {Quantity Value Unit} $facts]\n\n
     if {[llength $misses]} {
-        append text "The samples [join $misses {, }] miss the limit and are listed as missed below.\n\n"
-    } else {
-        append text "Every sample meets the limit.\n\n"
+        if {[llength $misses] == 1} {
+            append text [crossings::paragraph "Sample [lindex $misses 0] misses the limit and is listed as missed below."]
+        } else {
+            append text [crossings::paragraph "The samples [join $misses {, }] miss the limit and are listed as missed below."]
+        }
+    }
+    if {[llength $failed]} {
+        if {[llength $failed] == 1} {
+            append text [crossings::paragraph "Sample [lindex $failed 0] gave no value and counts as a miss. signoff reported it as follows."]
+        } else {
+            append text [crossings::paragraph "The samples [join $failed {, }] gave no value and count as misses. signoff reported the first of them as follows."]
+        }
+        append text "* $fault\n\n"
+    }
+    if {![llength $misses] && ![llength $failed]} {
+        append text [crossings::paragraph "Every sample meets the limit."]
     }
 
     append text [crossings::heading "3. Samples" =]\n\n
-    append text "The table lists the self-test output of every sample in $unit, and its margin\n"
-    append text "to the nearer limit (negative where the sample misses).\n\n"
+    append text [crossings::paragraph "The table lists the self-test output of every sample in $unit, and its margin to the nearer limit (negative where the sample misses)."]
     append text [crossings::table [list Sample "selftest_mv" "Margin ($unit)" Status] $lines]\n
     crossings::write $output $text
 }

@@ -9,8 +9,9 @@ file mkdir $out
 # ------------------------------------------------------------------------------
 # Device sizes
 # ------------------------------------------------------------------------------
-# Total width and length in um and the schematic's finger count. The drawn
-# finger width is w / nf.
+# Total width and length in um and the schematic's finger count, so the drawn
+# finger is w / nf wide. For an rppd the last column is the number of equal
+# segments drawn in series.
 
 set sizes {
     chop_in.switch   nmos    10     0.13   2
@@ -34,8 +35,8 @@ set sizes {
     ota.XMbc         pmos    2      2      1
     ota.XMcr         nmos    0.8    1      1
     ota.XMlr         nmos    8      8      1
-    ota.XMnp         nmos    0.15   10     1
-    ota.XMd          nmos    1.5    1      1
+    ota.XMnp         nmos    0.3    40     1
+    ota.XMd          nmos    1.5    2      1
     ota.XMns1        pmos    4      2      1
     ota.XMns2        nmos    2      2      1
     ota.XM6          nmos    8      4      8
@@ -90,11 +91,12 @@ proc trace_path {layer w args} {
 # Via stack between metal levels, with landing pads on every level
 set via_type  {0 pc 1 via1 2 via2 3 via3 4 via4 5 via5 6 via6}
 set via_size  {0 0.3 1 0.3 2 0.3 3 0.3 4 0.3 5 0.62 6 1.9}
-set pad_size  {1 0.4 2 0.4 3 0.4 4 0.4 5 0.8 6 2.4 7 2.4}
+set pad_size  {1 0.4 2 0.4 3 0.4 4 0.4 5 0.4 6 2.4 7 2.0}
 proc stack {x y from to} {
     global via_type via_size pad_size
     for {set level [expr {min($from, $to)}]} {$level <= max($from, $to)} {incr level} {
         set h [expr {[dict get $pad_size $level] / 2.0}]
+        if {$level == 5 && max($from, $to) > 5} {set h 0.4}
         rect m$level [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     }
     for {set level [expr {min($from, $to)}]} {$level < max($from, $to)} {incr level} {
@@ -118,6 +120,7 @@ proc port_label {net layer x y} {
 # placed must not carry the generator's D, S and G labels into the top cell.
 
 set top ccia_core
+set extblock {}
 cellname create $top
 load $top
 
@@ -190,7 +193,8 @@ proc next_slot {bbox {gap 4.5}} {
 # Source and drain rails run on metal3 across the fingers, or on metal2 for
 # fingers under 0.6 um, where a metal3 rail leaves no room for the gate pin.
 # sides gives the end of the device (-1 left, 1 right) at which each rail
-# leaves. The gate pin of a single finger sits on its gate contact.
+# leaves, and the gate pin stands 1 um further out, so no two pins of one
+# device share a column.
 proc mos {name key x y {sides {D -1 S 1 G -1}} {extra {}} {orient 0} {fingers 0}} {
     global size
     set type [dict get $size $key type]
@@ -277,10 +281,10 @@ proc mos {name key x y {sides {D -1 S 1 G -1}} {extra {}} {orient 0} {fingers 0}
             }
             if {$layer eq "m3"} {
                 rect m2 [expr {$sx - 0.1}] [expr {$rail_y - 0.15}] [expr {$sx + 0.1}] [expr {$rail_y + 0.15}]
-                rect via2 [expr {$sx - 0.1}] [expr {$rail_y - 0.1}] [expr {$sx + 0.1}] [expr {$rail_y + 0.1}]
+                rect via2 [expr {$sx - 0.15}] [expr {$rail_y - 0.1}] [expr {$sx + 0.15}] [expr {$rail_y + 0.1}]
             }
             if {$layer eq "m2"} {
-                rect via1 [expr {$sx - 0.1}] [expr {$rail_y - 0.1}] [expr {$sx + 0.1}] [expr {$rail_y + 0.1}]
+                rect via1 [expr {$sx - 0.15}] [expr {$rail_y - 0.1}] [expr {$sx + 0.15}] [expr {$rail_y + 0.1}]
             }
             if {$wf < 0.3} {
                 rect m1 [expr {$sx - 0.15}] [expr {$rail_y - 0.15}] [expr {$sx + 0.15}] [expr {$rail_y + 0.15}]
@@ -309,7 +313,7 @@ proc mos {name key x y {sides {D -1 S 1 G -1}} {extra {}} {orient 0} {fingers 0}
             rect m2 [expr {$gx - 0.15}] [expr {$gate_y - 0.145}] [expr {$gx + 0.15}] [expr {$gate_y + 0.4}]
             rect m2 [expr {$gx - 0.15}] [expr {$bottom_y + 0.145}] [expr {$gx + 0.15}] [expr {$bottom_y - 0.4}]
         }
-        rect via2 [expr {$gx - 0.1}] [expr {$gate_y - 0.1}] [expr {$gx + 0.1}] [expr {$gate_y + 0.1}]
+        rect via2 [expr {$gx - 0.15}] [expr {$gate_y - 0.1}] [expr {$gx + 0.15}] [expr {$gate_y + 0.1}]
     }
     set far [expr {$side < 0 ? [tcl::mathfunc::max {*}$gates] : [tcl::mathfunc::min {*}$gates]}]
     rect m3 $exit($side) [expr {$gate_y - 0.1}] [expr {$far - 0.15 * $side}] [expr {$gate_y + 0.1}]
@@ -326,16 +330,67 @@ proc mos {name key x y {sides {D -1 S 1 G -1}} {extra {}} {orient 0} {fingers 0}
     stack $rx $ry 1 4
     dict set result B [list $rx $ry]
     dict set result box [list $bx1 $by1 $bx2 $by2]
+    dict set result type $type
     return $result
 }
 
 # Metal4 drops from pins to a metal5 trunk at trunk_y
+# A drop that would touch one already drawn steps aside on a fifth-metal jog
+# at its pin. Drops from the two rows can otherwise meet in the channel.
+set drops {}
+set jogs  {}
+
+proc drop_free {x y1 y2 {from ""}} {
+    global drops jogs net_name
+    if {$from ne ""} {
+        foreach jog $jogs {
+            lassign $jog jx1 jx2 jy
+            if {abs($jy - $y1) < 0.7 && min($from, $x) < $jx2 + 0.7 && max($from, $x) > $jx1 - 0.7} {
+                return 0
+            }
+        }
+    }
+    foreach drop $drops {
+        lassign $drop dx dy1 dy2 owner
+        if {$owner ne "" && $owner eq $net_name} continue
+        if {abs($dx - $x) < 0.65 && min($y1, $y2) < max($dy1, $dy2) + 0.25 &&
+            max($y1, $y2) > min($dy1, $dy2) - 0.25} {
+            return 0
+        }
+    }
+    return 1
+}
+
+set net_name ""
 proc connect {trunk_y args} {
+    global drops net_name
     set xs {}
     foreach pin $args {
         lassign $pin x y
+        set step 0
+        if {$y != $trunk_y} {
+            foreach step {0 0.8 -0.8 1.6 -1.6 2.4 -2.4 3.2 -3.2} {
+                if {[drop_free [expr {$x + $step}] $y $trunk_y [expr {$step == 0 ? "" : $x}]]} break
+            }
+        }
+        if {$step != 0} {
+            stack $x $y 4 5
+            trace_path m5 0.4 $x $y [expr {$x + $step}] $y
+            lappend jogs [list [expr {min($x, $x + $step)}] [expr {max($x, $x + $step)}] $y]
+            set x [expr {$x + $step}]
+            stack $x $y 4 5
+        }
         trace_path m4 0.4 $x $y $x $trunk_y
-        stack $x $trunk_y 4 5
+        lappend drops [list $x $y $trunk_y $net_name]
+        set near {}
+        foreach other $xs {
+            if {abs($other - $x) < 0.7} {set near $other}
+        }
+        if {$near eq ""} {
+            stack $x $trunk_y 4 5
+        } else {
+            trace_path m4 0.4 $x $trunk_y $near $trunk_y
+        }
         lappend xs $x
     }
     trace_path m5 0.4 [tcl::mathfunc::min {*}$xs] $trunk_y [tcl::mathfunc::max {*}$xs] $trunk_y
@@ -383,7 +438,6 @@ set special_track {tp upper on upper op upper tn lower}
 set bus_x {cp 53 cn 49}
 set xn_bus 256
 set xp_bus 260.5
-set edge_x 266
 
 # active units
 for {set row 0} {$row < $cap_rows} {incr row} {
@@ -493,7 +547,7 @@ rect m5 [expr {[unit_x $cap_columns] - 4.655}] $bottom [expr {$right + 1.0}] $up
 # ==============================================================================
 # Input pair
 # ==============================================================================
-# Four rows of one multi-finger cell in a shared tail well. In every row the
+# Four rows of one multi-finger cell in a shared well on wb. In every row the
 # drains alternate between XM1 and XM2 in pairs of fingers, and the order
 # flips from row to row, so both devices share a centroid. One shorted dummy
 # finger ends each row. XM1 gates meet on metal3 over the upper gate
@@ -502,7 +556,7 @@ rect m5 [expr {[unit_x $cap_columns] - 4.655}] $bottom [expr {$right + 1.0}] $up
 set pair_x    305.0
 set pair_y    70.0
 set pair_rows 4
-set pair_w  [expr {[dict get $size ota.XM1 w] / [dict get $size ota.XM1 nf]}]
+set pair_w  [expr {[dict get $size ota.XM1 w] / double([dict get $size ota.XM1 nf])}]
 set pair_l  [dict get $size ota.XM1 l]
 set pair_nf [expr {2 * [dict get $size ota.XM1 nf] / $pair_rows + 2}]
 set pair_params [list w $pair_w l $pair_l nf $pair_nf guard 1]
@@ -515,6 +569,7 @@ for {set row 0} {$row < $pair_rows} {incr row} {
     lassign [box values] bx1 by1 bx2 by2
     select clear
     if {$row == 0} {
+        set pair_well  [list $bx1 $bx2]
         set pair_left  [expr {$bx1 - 0.6}]
         set pair_right [expr {$bx2 + 0.6}]
         set pair_bottom $by1
@@ -539,7 +594,7 @@ for {set row 0} {$row < $pair_rows} {incr row} {
             set net [expr {($k / 2 - 1 + $row) % 2 ? "d2" : "d1"}]
         }
         set ry [dict get $rail_y $net]
-        rect via2 [expr {$sx - 0.1}] [expr {$ry - 0.1}] [expr {$sx + 0.1}] [expr {$ry + 0.1}]
+        rect via2 [expr {$sx - 0.15}] [expr {$ry - 0.15}] [expr {$sx + 0.15}] [expr {$ry + 0.15}]
     }
     foreach {k g} [list 0 0 $pair_nf [expr {$pair_nf - 1}]] {
         set sx [expr {$x0 + $k * $pitch}]
@@ -553,7 +608,7 @@ for {set row 0} {$row < $pair_rows} {incr row} {
         set net [expr {($k / 2 - 1 + $row) % 2 ? "xn" : "xp"}]
         set gx [lindex [dict get $pins G$g] 0]
         set ry [dict get $rail_y $net]
-        rect via2 [expr {$gx - 0.1}] [expr {$ry - 0.1}] [expr {$gx + 0.1}] [expr {$ry + 0.1}]
+        rect via2 [expr {$gx - 0.15}] [expr {$ry - 0.1}] [expr {$gx + 0.15}] [expr {$ry + 0.1}]
     }
 
     # rails to the collecting verticals
@@ -571,13 +626,17 @@ for {set row 0} {$row < $pair_rows} {incr row} {
         stack [dict get $pin_x $net] $ry 3 4
     }
 
-    # well tie on the left side of the guard ring
-    stack [expr {$bx1 + 0.36}] $y 1 3
+    # the shared well is biased apart from the sources, on wb
+    if {$row == 0} {
+        set pair_well_pin [list [expr {$bx1 + 8.0}] [expr {[lindex [dict get $pins B] 1] - 0.25}]]
+        stack {*}$pair_well_pin 1 4
+    }
 }
 
 foreach net {tail xp xn d1 d2} {
     set x [dict get $pin_x $net]
     rect m4 [expr {$x - 0.2}] [expr {$pair_y - 2 * $pair_pitch}] [expr {$x + 0.2}] [expr {$pair_y + 2 * $pair_pitch}]
+    lappend drops [list $x [expr {$pair_y - 2 * $pair_pitch}] [expr {$pair_y + 2 * $pair_pitch}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -585,9 +644,10 @@ foreach net {tail xp xn d1 d2} {
 # ------------------------------------------------------------------------------
 
 # rppd in series segments across the row, joined on second metal
-proc resistor {name key segments} {
-    global size pin
-    set params [list w [dict get $size $key w] l [expr {[dict get $size $key l] / $segments}] \
+proc resistor {name key} {
+    global size pin extblock
+    set segments [dict get $size $key nf]
+    set params [list w [dict get $size $key w] l [expr {[dict get $size $key l] / double($segments)}] \
         nx $segments bar 0]
     lassign [cell_box rppd $params] x1 y1 x2 y2
     lassign [next_slot [list $y1 $x1 $y2 $x2]] x y
@@ -618,6 +678,18 @@ proc resistor {name key segments} {
     lassign [dict get $pins B] bx by
     stack $bx $by 1 4
     set pin($name,B) [list $bx $by]
+
+    # resistor body with its end contacts, for the EXTBlock marker
+    set xs {}
+    set ys {}
+    dict for {label at} $pins {
+        if {[string match R* $label]} {
+            lappend xs [lindex $at 0]
+            lappend ys [lindex $at 1]
+        }
+    }
+    lappend extblock [list [expr {[tcl::mathfunc::min {*}$xs] - 0.33}] [expr {[tcl::mathfunc::min {*}$ys] - 0.43}] \
+                           [expr {[tcl::mathfunc::max {*}$xs] + 0.33}] [expr {[tcl::mathfunc::max {*}$ys] + 0.43}]]
 }
 
 # Miller capacitor: two rows of units, plates joined, top plate led out
@@ -652,13 +724,9 @@ proc miller {name columns} {
 
 # transistor in the current row, its pins kept by name
 proc fet {name key {sides {D -1 S 1 G -1}} {fingers 0}} {
-    global pin size
-    set extra {}
-    if {[dict get $size $key w] / [dict get $size $key nf] < 0.3} {
-        set extra {}
-    }
-    set pins [mos $name $key row 0 $sides $extra 0 $fingers]
-    foreach terminal {D S G B} {
+    global pin
+    set pins [mos $name $key row 0 $sides {} 0 $fingers]
+    foreach terminal {D S G B box type} {
         set pin($name,$terminal) [dict get $pins $terminal]
     }
 }
@@ -679,8 +747,11 @@ connect 55 $pin(xchin_XMA,D) $pin(xchin_XMD,D) [list [dict get $bus_x cp] 55]
 connect 85 $pin(xchin_XMC,D) $pin(xchin_XMB,D) [list [dict get $bus_x cn] 85]
 connect 70.6 $pin(xchin_XMA,S) $pin(xchin_XMC,S) {8 70.6}
 connect 69.4 $pin(xchin_XMD,S) $pin(xchin_XMB,S) {8 69.4}
-connect 52 $pin(xchin_XMA,B) $pin(xchin_XMD,B) {61 52}
-connect 88 $pin(xchin_XMC,B) $pin(xchin_XMB,B) {61 88}
+# vss reaches the dummy ring on fifth metal, clear of the rails under it
+foreach {y lower upper} {52 XMA XMD 88 XMC XMB} {
+    lassign [connect $y $pin(xchin_$lower,B) $pin(xchin_$upper,B)] x
+    rect m5 $x [expr {$y - 0.2}] 61 [expr {$y + 0.2}]
+}
 
 # ==============================================================================
 # Amplifier, feedback resistors, CMFB and output chopper
@@ -694,8 +765,15 @@ connect 88 $pin(xchin_XMC,B) $pin(xchin_XMB,B) {61 88}
 set lower_edge 46.0
 set upper_edge 94.0
 
+# finger split of the tail between the rows and of each load into three
+set tail_fingers [dict get $size ota.XMtail nf]
+set tail_lower   [expr {$tail_fingers / 2}]
+set load_fingers [dict get $size ota.XM3a nf]
+set load_parts   [list [expr {($load_fingers + 2) / 3}] [expr {($load_fingers + 1) / 3}] [expr {$load_fingers / 3}]]
+
 start_row lower $lower_edge 274.5
-fet XMtail_b ota.XMtail {D -1 S 1 G -1} 20
+fet XMtail_b ota.XMtail {D -1 S 1 G -1} $tail_lower
+set cursor [expr {max($cursor, [dict get $pin_x d2] + 2.0)}]
 fet XMnn     ota.XMnp
 fet XMd      ota.XMd
 fet XMns2    ota.XMns2
@@ -704,20 +782,20 @@ foreach {device key} {xma xma xmb xma xmf xmf xmd xmd xms xms xsw xsw} {
 }
 fet XMc1     ota.XMc1
 fet XMc3     ota.XMc3
-fet XM3a_0   ota.XM3a {D -1 S 1 G -1} 12
-fet XM3a_1   ota.XM3a {D -1 S 1 G -1} 12
-fet XM3a_2   ota.XM3a {D -1 S 1 G -1} 11
+foreach part {0 1 2} fingers $load_parts {
+    fet XM3a_$part ota.XM3a {D -1 S 1 G -1} $fingers
+}
 fet XM3b     ota.XM3b
 fet XMbt     ota.XMbt
 fet XMcn     ota.XMcn
 fet XMnb     ota.XMnb
 fet XMcr     ota.XMcr
 fet XMlr     ota.XMlr
-resistor XRb ota.XRb 8
+resistor XRb ota.XRb
 fet XM6      ota.XM6
-resistor XRs ota.XRs 1
+resistor XRs ota.XRs
 fet XM8      ota.XM8
-resistor XRzp ota.XRz 4
+resistor XRzp ota.XRz
 miller XCcp 5
 fet XMsw1    ota.XMsw
 fet XMta     cmfb.XMta
@@ -730,7 +808,8 @@ foreach device {XN1P XN1N XN2P XN2N} {
 set lower_end $cursor
 
 start_row upper $upper_edge 274.5
-fet XMtail_a ota.XMtail {D -1 S 1 G -1} 21
+fet XMtail_a ota.XMtail {D -1 S 1 G -1} [expr {$tail_fingers - $tail_lower}]
+set cursor [expr {max($cursor, [dict get $pin_x d2] + 2.0)}]
 fet XMnp     ota.XMnp
 fet XMns1    ota.XMns1
 foreach {device key} {xma xma xmb xma xmf xmf xmd xmd xms xms xsw xsw} {
@@ -738,16 +817,16 @@ foreach {device key} {xma xma xmb xma xmf xmf xmd xmd xms xms xsw xsw} {
 }
 fet XMc2     ota.XMc1
 fet XMc4     ota.XMc3
-fet XM4a_0   ota.XM3a {D -1 S 1 G -1} 12
-fet XM4a_1   ota.XM3a {D -1 S 1 G -1} 12
-fet XM4a_2   ota.XM3a {D -1 S 1 G -1} 11
+foreach part {0 1 2} fingers $load_parts {
+    fet XM4a_$part ota.XM3a {D -1 S 1 G -1} $fingers
+}
 fet XM4b     ota.XM3b
 fet XMbc     ota.XMbc
 fet XMb      ota.XMb
 fet XMbs     ota.XMbs
 fet XM7      ota.XM6
 fet XM9      ota.XM8
-resistor XRzn ota.XRz 4
+resistor XRzn ota.XRz
 miller XCcn 5
 fet XMsw2    ota.XMsw
 fet XMtb     cmfb.XMta
@@ -800,7 +879,7 @@ set nets {
     xp       {XMnp D xresp_xma D xresp_xsw D}
     vbn      {XMbs G}
     pcas     {XMc1 G XMc2 G XMb D XMb G XMbs D}
-    rb       {XRb 2 XMb S XMb B}
+    wb       {XRb 2 XMb S XMb B}
     ncas     {XMc3 G XMc4 G XMcn G XMbc D XMcr D XMcr G}
     resp_follow {xresp_xmf D xresp_xmd D xresp_xmd G}
     resp_common {xresp_xma S xresp_xma B xresp_xmb S xresp_xmb B xresp_xmf G}
@@ -836,6 +915,7 @@ stack $xn_bus $track_y(xn) 5 6
 lappend extra(xp) [list $xp_bus $track_y(xp)]
 lappend extra(xn) [list $xn_bus $track_y(xn)]
 set extra(vss) [list [list [expr {$right + 0.5}] $track_y(vss)]]
+set extra(wb)  [list $pair_well_pin]
 
 # op falls and on rises from the array, then run outside the rows
 foreach {net x} {op 268.5 on 267.0} {
@@ -850,6 +930,7 @@ foreach {net members} $nets {
     foreach {device terminal} $members {
         lappend pins $pin($device,$terminal)
     }
+    set net_name $net
     set trunk($net) [connect $track_y($net) {*}$pins]
 }
 
@@ -857,7 +938,7 @@ foreach {net members} $nets {
 # Ports
 # ------------------------------------------------------------------------------
 
-foreach net {vdd vss outp outn p1 p2 p1b p2b rst vbp vbn vocm vg drive_p drive_n op on tail nul} {
+foreach net {vdd vss outp outn p1 p2 p1b p2b rst vbp vbn vocm vg drive_p drive_n op on tail nul wb} {
     port_label $net m5 {*}$trunk($net)
 }
 port_label inp m5 8 70.6
@@ -867,3 +948,89 @@ foreach {net device} {ga XMA gb XMB gc XMC gd XMD} {
 }
 port_label tp m4 {*}$cap_pin(tp)
 port_label tn m4 {*}$cap_pin(tn)
+
+# ==============================================================================
+# EXTBlock over the resistors
+# ==============================================================================
+# Magic writes rppd without its EXTBlock layer (111/0), which the kit needs to
+# see a resistor at all. The script writes the rectangles as a small GDS
+# cell and reads it back read-only, so Magic copies the layer unchanged.
+
+proc gds_record {channel record type {data ""}} {
+    puts -nonewline $channel [binary format Scc [expr {4 + [string length $data]}] $record $type]$data
+}
+
+proc gds_string {text} {
+    if {[string length $text] % 2} {append text \0}
+    return $text
+}
+
+proc write_marker {file name layer boxes} {
+    set channel [open $file wb]
+    set date [binary format S12 {125 1 1 0 0 0 125 1 1 0 0 0}]
+    gds_record $channel 0x00 0x02 [binary format S 600]
+    gds_record $channel 0x01 0x02 $date
+    gds_record $channel 0x02 0x06 [gds_string $name]
+    gds_record $channel 0x03 0x05 [binary format H32 3E4189374BC6A7EF3944B82FA09B5A51]
+    gds_record $channel 0x05 0x02 $date
+    gds_record $channel 0x06 0x06 [gds_string $name]
+    foreach box $boxes {
+        lassign [lmap value $box {expr {round($value * 1000)}}] x1 y1 x2 y2
+        gds_record $channel 0x08 0x00
+        gds_record $channel 0x0D 0x02 [binary format S $layer]
+        gds_record $channel 0x0E 0x02 [binary format S 0]
+        gds_record $channel 0x10 0x03 [binary format I10 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]
+        gds_record $channel 0x11 0x00
+    }
+    gds_record $channel 0x07 0x00
+    gds_record $channel 0x04 0x00
+    close $channel
+}
+
+set marker_file [file join $out ccia_core_extblock.gds]
+write_marker $marker_file ccia_core_extblock 111 $extblock
+gds readonly true
+gds read $marker_file
+gds readonly false
+load $top
+select top cell
+getcell ccia_core_extblock child 0 0 parent 0 0
+identify extblock
+select clear
+
+# ==============================================================================
+# Well report
+# ==============================================================================
+# Every p-channel cell is drawn inside its own n-well, which is the cell's
+# outline, and the four pair rows share one. Wells under 100 um2 are left out.
+
+set wells [list [list wb [lindex $pair_well 0] $pair_bottom [lindex $pair_well 1] $pair_top XM1/XM2]]
+foreach {net members} $nets {
+    foreach {device terminal} $members {
+        if {$terminal eq "B" && [info exists pin($device,type)] && $pin($device,type) eq "pmos"} {
+            lassign $pin($device,box) x1 y1 x2 y2
+            lappend wells [list $net $x1 $y1 $x2 $y2 $device]
+        }
+    }
+}
+set report [open [file join $out ccia_core.wells.txt] w]
+puts $report [format "%-8s %-14s %10s %10s" net device area_um2 perimeter_um]
+foreach well [lsort -command {apply {{a b} {
+        expr {([lindex $a 3] - [lindex $a 1]) * ([lindex $a 4] - [lindex $a 2]) -
+              ([lindex $b 3] - [lindex $b 1]) * ([lindex $b 4] - [lindex $b 2]) > 0 ? -1 : 1}}}} $wells] {
+    lassign $well net x1 y1 x2 y2 device
+    if {($x2 - $x1) * ($y2 - $y1) < 100} continue
+    set line [format "%-8s %-14s %10.2f %10.2f" $net $device \
+        [expr {($x2 - $x1) * ($y2 - $y1)}] [expr {2 * ($x2 - $x1 + $y2 - $y1)}]]
+    puts $line
+    puts $report $line
+}
+close $report
+
+# ==============================================================================
+# Output
+# ==============================================================================
+
+select top cell
+gds write [file join $out ccia_core.gds]
+quit -noprompt

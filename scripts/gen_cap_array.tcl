@@ -61,20 +61,6 @@ for {set row -1} {$row <= $rows} {incr row} {
     }
 }
 
-# Wire estimates
-puts $out ""
-puts $out "* wire estimates"
-puts $out "Cw_xp      xp  vss 60f   ; top-plate grid over the array"
-puts $out "Cw_xn      xn  vss 60f"
-puts $out "Cw_cp      cp  vss 80f   ; bottom plates to substrate, 0.66 fF a unit"
-puts $out "Cw_cn      cn  vss 80f"
-puts $out "Cw_fp      fp  vss 5f"
-puts $out "Cw_fn      fn  vss 5f"
-puts $out "Cw_tp      tp  vss 3f"
-puts $out "Cw_tn      tn  vss 3f"
-puts $out "Cw_xpfp    xp  fp  0.3f  ; coupling across Cfb, 0.3% of gain"
-puts $out "Cw_xnfn    xn  fn  0.3f"
-puts $out "Cw_xpxn    xp  xn  1f    ; interleaved top plates"
 puts $out ".ends cap_array"
 close $out
 

@@ -2,12 +2,11 @@
 * ccia.sp   Eggmar chopper instrumentation amplifier, top level
 * ==============================================================================
 
-.include spice/ccia_core.sp
-
 * The differential loop passes through ccia_loop as drive_p and drive_n out
 * and op and on back, the null loop as nul_drive out and nul back. ccia joins
-* each pair. The stability benches instantiate ccia_loop alone and break the
-* loops there.
+* each pair. The held benches instantiate ccia_loop alone and break the loops
+* there. ccia_core and the other blocks come from the sign-off configuration,
+* extracted where they are drawn.
 .subckt ccia vdd vss inp inn outp outn clk rst_n vref st_short st_inj
 xloop vdd vss inp inn outp outn clk rst_n vref st_short st_inj op on op on
 + nul nul ccia_loop

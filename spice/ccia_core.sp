@@ -24,9 +24,4 @@ xcmfb  op on vocm cmc vbp vdd vss cmfb
 * output chopper
 xchout op on outp outn p1 p2 p1b p2b vdd vss chop_out
 
-* wire estimates
-Cw_op  op  vss 20f
-Cw_on  on  vss 20f
-Cw_opn op  on  2f
-
 .ends ccia_core

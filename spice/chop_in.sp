@@ -13,10 +13,4 @@ XMB outn gb inn vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p  as=3.4p  pd=10.76u 
 XMC outn gc inp vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p  as=3.4p  pd=10.76u ps=21.36u
 XMD outp gd inn vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p  as=3.4p  pd=10.76u ps=21.36u
 
-* wire estimates
-CWIP inp  vss 4f
-CWIN inn  vss 4f
-CWOP outp vss 6f
-CWON outn vss 6f
-
 .ends chop_in

@@ -18,10 +18,4 @@ XP2P outp p2b inn vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u
 XN2N outn p2  inp vss sg13_lv_nmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
 XP2N outn p2b inp vdd sg13_lv_pmos w=7u l=0.13u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
 
-* wire estimates
-CWIP inp  vss 5f
-CWIN inn  vss 5f
-CWOP outp vss 5f
-CWON outn vss 5f
-
 .ends chop_out

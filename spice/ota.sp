@@ -45,12 +45,14 @@ XM4a    y2    nb    vss   vss   sg13_lv_nmos w=140u l=8u ng=35 as=27.36p ad=26.6
 XM3b    y1    cmc   vss   vss   sg13_lv_nmos w=4.8u l=2.4u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
 XM4b    y2    cmc   vss   vss   sg13_lv_nmos w=4.8u l=2.4u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u
 
-* load bias, one 1 uA unit into two half units
+* load bias, two 1 uA units into four half units
+* This one branch sets all 35 half units, and its mismatch moves the output
+* common mode through the cmfb range, so it has two units.
 * The diode is cascoded like the loads, so its drain sits at the load drain
 * voltage and the 18 uA share holds at every corner.
-XMbt    nb    vbp   vdd   vdd   sg13_lv_pmos w=4u   l=2u ng=1  as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XMcn    nb    ncas  ynb   vss   sg13_lv_nmos w=5u   l=1u ng=1  as=1.7p   ad=1.7p   ps=10.68u pd=10.68u
-XMnb    ynb   nb    vss   vss   sg13_lv_nmos w=8u   l=8u ng=2  as=2.72p  ad=1.52p  ps=17.36u pd=8.76u
+XMbt    nb    vbp   vdd   vdd   sg13_lv_pmos w=8u   l=2u ng=2  as=2.72p  ad=1.52p  ps=17.36u pd=8.76u
+XMcn    nb    ncas  ynb   vss   sg13_lv_nmos w=10u  l=1u ng=2  as=3.4p   ad=1.9p   ps=21.36u pd=10.76u
+XMnb    ynb   nb    vss   vss   sg13_lv_nmos w=16u  l=8u ng=4  as=4.08p  ad=3.04p  ps=26.04u pd=17.52u
 
 * load cascode bias, 0.5 uA
 * Mcr runs at three times the load-cascode density, so y1 and y2 sit about
@@ -65,11 +67,12 @@ XMlr    yr    yr    vss   vss   sg13_lv_nmos w=8u   l=8u ng=1  as=2.72p  ad=2.72
 * ------------------------------------------------------------------------------
 * Each input loses its net gate current through one long, narrow nMOS in weak
 * inversion, which carries no more than the leakage it removes and has no
-* well. The null amplifier outside the core feeds its output current into
+* well. The sinks are 12 um2 each, because their mismatch times the
+* pseudo-resistance is a differential offset at the OTA outputs. The null amplifier outside the core feeds its output current into
 * XMd through nul, closing the loop on the tail.
-XMnp    inp   nul   ns    vss   sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMnn    inn   nul   ns    vss   sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMd     nul   nul   ns    vss   sg13_lv_nmos w=1.5u l=1u   ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u
+XMnp    inp   nul   ns    vss   sg13_lv_nmos w=0.3u l=40u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMnn    inn   nul   ns    vss   sg13_lv_nmos w=0.3u l=40u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMd     nul   nul   ns    vss   sg13_lv_nmos w=1.5u l=2u   ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u
 
 * sink source level, one unit
 * At ff, 85 C a sink leaks 1.5 nA with its gate on its source, so the sinks
@@ -131,26 +134,12 @@ XCcn9   zn    outn  cap_cmim w=8.11u l=8.11u
 * ------------------------------------------------------------------------------
 * With rst high each input is tied to the opposite output through the reset
 * switch of its pseudo-resistor, so the differential loop is removed here and
-* only the common-mode loop runs.
+* only the common-mode loop runs. The output short is wide because the
+* second-stage mismatch current through it leaves a differential on the
+* inputs, which the closed loop multiplies by 100 at release and the
+* pseudo-resistors then take milliseconds to bleed off.
 
-XMsw1   outp  rst   outn  vss   sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsw1   outp  rst   outn  vss   sg13_lv_nmos w=10u  l=0.13u ng=2 as=3.4p  ad=1.9p  ps=21.36u pd=10.76u
 XMsw2   x1    rst   x2    vss   sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-
-Cw_x1   x1    vss   20f
-Cw_x2   x2    vss   20f
-Cw_inp  inp   vss   10f
-Cw_inn  inn   vss   10f
-Cw_d1   d1    vss   10f
-Cw_d2   d2    vss   10f
-Cw_y1   y1    vss   10f
-Cw_y2   y2    vss   10f
-Cw_ncas ncas  vss   5f
-Cw_tail tail  vss   20f
-Cw_pcas pcas  vss   5f
-Cw_ns   ns    vss   5f
 
 .ends ota

@@ -25,9 +25,4 @@ xms  drive  vg     vss   vss sg13_lv_nmos w=0.15u l=40u  as=0.051p ad=0.051p ps=
 * ------------------------------------------------------------------------------
 xsw  a     rst   b      vss    sg13_lv_nmos w=0.5u  l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ below 10 kOhm at slow_cold
 
-* wire estimates
-cwab a     b      0.05f
-cwa  a     vss    0.3f
-cwc  common vss   0.3f
-
 .ends pseudo_res
