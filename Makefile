@@ -5,9 +5,9 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all osdi rtl netlists check test signoff function plots clean
+.PHONY: all osdi rtl netlists wells check test signoff function plots clean
 
-all: osdi rtl netlists layout
+all: osdi rtl netlists layout wells
 
 # ------------------------------------------------------------------------------
 # Build from source
@@ -40,6 +40,12 @@ CORE_BLOCKS := spice/ccia_core.sp spice/chop_in.sp spice/cap_array.sp \
 build/netlists/ccia_core.sp: $(CORE_BLOCKS)
 	mkdir -p $(dir $@)
 	cat $^ > $@
+
+# The core's n-well junctions, which its extraction leaves out
+wells: build/layout/ccia_core_wells.sp
+
+build/layout/ccia_core_wells.sp: build/layout/ccia_core.gds scripts/wells_spice.tcl spice/ccia_core.sp
+	tclsh scripts/wells_spice.tcl build/layout/ccia_core.wells.txt spice/ccia_core.sp $@
 
 # ------------------------------------------------------------------------------
 # Verification

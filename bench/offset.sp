@@ -20,8 +20,14 @@ rinject st_inj 0 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn)
+save v(outp) v(outn) v(xdut.op) v(xdut.on)
 tran 20n $&tstop 0 200n uic
+
+* differential DC at the OTA outputs, which the output chopper turns into
+* ripple on top of the signal
+let ota_out = (v(xdut.op) - v(xdut.on)) * 1e3
+meas tran ota_dc avg ota_out from=$&tread to=$&tend
+echo "ota_dc_mv = $&ota_dc"
 let out = v(outp) - v(outn)
 wrdata offset.dat out
 

@@ -18,8 +18,10 @@ op
 alter @vprobe_p[acmag] = 0.5
 alter @vprobe_n[acmag] = 0.5
 alter @vprobe_n[acphase] = 180
-ac dec 20 1k 1g
+ac dec 20 1 1g
 let tv_dm = -(v(drive_p) - v(drive_n)) / (v(op) - v(on))
+let ota_dm = -(v(drive_p) - v(drive_n)) / (v(xdut.xcore.xp) - v(xdut.xcore.xn))
+let beta_dm = (v(xdut.xcore.xp) - v(xdut.xcore.xn)) / (v(op) - v(on))
 
 * differential current run
 alter @vprobe_p[acmag] = 0
@@ -27,7 +29,7 @@ alter @vprobe_n[acmag] = 0
 alter @iprobe_p[acmag] = 0.5
 alter @iprobe_n[acmag] = 0.5
 alter @iprobe_n[acphase] = 180
-ac dec 20 1k 1g
+ac dec 20 1 1g
 let load_dm = -(i(vprobe_p) - i(vprobe_n)) / 2
 let ti_dm = (0.5 - load_dm) / load_dm
 
@@ -37,7 +39,7 @@ alter @iprobe_n[acmag] = 0
 alter @vprobe_p[acmag] = 0.5
 alter @vprobe_n[acmag] = 0.5
 alter @vprobe_n[acphase] = 0
-ac dec 20 1k 1g
+ac dec 20 1 1g
 let tv_cm = -(v(drive_p) + v(drive_n)) / (v(op) + v(on))
 
 * common-mode current run
@@ -46,9 +48,18 @@ alter @vprobe_n[acmag] = 0
 alter @iprobe_p[acmag] = 0.5
 alter @iprobe_n[acmag] = 0.5
 alter @iprobe_n[acphase] = 0
-ac dec 20 1k 1g
+ac dec 20 1 1g
 let load_cm = -(i(vprobe_p) + i(vprobe_n)) / 2
 let ti_cm = (0.5 - load_cm) / load_cm
+
+* open-loop gain near DC and feedback factor at the chopper frequency
+let ota_db = db(ac1.ota_dm)
+let beta_db = db(ac1.beta_dm)
+meas ac a0_db find ota_db at=10
+meas ac beta_20k_db find beta_db at=20k
+let beta_inverse = 10^(-beta_20k_db / 20)
+echo "a0_db = $&a0_db"
+echo "beta_inverse = $&beta_inverse"
 
 * phase margins
 * Each run left its ratio in its own plot, ac1 to ac4.

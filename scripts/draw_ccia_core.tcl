@@ -29,9 +29,9 @@ set sizes {
     ota.XMc3         nmos    100    1      20
     ota.XM3a         nmos    140    8      35
     ota.XM3b         nmos    4.8    2.4    2
-    ota.XMbt         pmos    4      2      1
-    ota.XMcn         nmos    5      1      1
-    ota.XMnb         nmos    8      8      2
+    ota.XMbt         pmos    8      2      2
+    ota.XMcn         nmos    10     1      2
+    ota.XMnb         nmos    16     8      4
     ota.XMbc         pmos    2      2      1
     ota.XMcr         nmos    0.8    1      1
     ota.XMlr         nmos    8      8      1
@@ -43,7 +43,8 @@ set sizes {
     ota.XRs          rppd    0.5    10     1
     ota.XM8          pmos    32     2      8
     ota.XRz          rppd    0.5    190    4
-    ota.XMsw         nmos    1      0.13   1
+    ota.XMsw1        nmos    10     0.13   2
+    ota.XMsw2        nmos    1      0.13   1
     cmfb.XMta        pmos    4      2      1
     cmfb.XMa1        pmos    2      3      1
     cmfb.XMd         nmos    2.4    2.4    1
@@ -207,9 +208,11 @@ proc mos {name key x y {sides {D -1 S 1 G -1}} {extra {}} {orient 0} {fingers 0}
     }
     set wf   [expr {$w / double($nf)}]
     set params [list w $wf l $l nf $nf guard 1]
-    if {$wf < 0.3} {
-        # The kit leaves 0.16 um of first metal between the gate and the
-        # contacts of a 0.15 um finger, so the contacts are moved out.
+    # The kit leaves too little room between the gate contacts of a narrow
+    # finger and its source and drain contacts for their pads and a second
+    # metal rail, so the gate contacts are moved out.
+    set narrow [expr {$wf < 0.3 || ($wf < 0.6 && $l >= 0.72)}]
+    if {$narrow} {
         lappend params gate_to_diffcont 0.35
     }
     if {$wf < 0.6} {
@@ -286,7 +289,7 @@ proc mos {name key x y {sides {D -1 S 1 G -1}} {extra {}} {orient 0} {fingers 0}
             if {$layer eq "m2"} {
                 rect via1 [expr {$sx - 0.15}] [expr {$rail_y - 0.1}] [expr {$sx + 0.15}] [expr {$rail_y + 0.1}]
             }
-            if {$wf < 0.3} {
+            if {$narrow} {
                 rect m1 [expr {$sx - 0.15}] [expr {$rail_y - 0.15}] [expr {$sx + 0.15}] [expr {$rail_y + 0.15}]
                 rect m1 [expr {$sx - 0.15}] [expr {$rail_y - 0.105}] [expr {$sx + 0.15 + 0.1 * $side}] [expr {$rail_y + 0.105}]
             }
@@ -335,13 +338,22 @@ proc mos {name key x y {sides {D -1 S 1 G -1}} {extra {}} {orient 0} {fingers 0}
 }
 
 # Metal4 drops from pins to a metal5 trunk at trunk_y
-# A drop that would touch one already drawn steps aside on a fifth-metal jog
-# at its pin. Drops from the two rows can otherwise meet in the channel.
+# A drop that would touch one already drawn, or the pin of another net,
+# steps aside on a fifth-metal jog at its pin. Drops from the two rows can
+# otherwise meet in the channel.
 set drops {}
 set jogs  {}
+set pads  {}
 
 proc drop_free {x y1 y2 {from ""}} {
-    global drops jogs net_name
+    global drops jogs pads net_name
+    foreach pad $pads {
+        lassign $pad px py owner
+        if {$owner eq $net_name} continue
+        if {abs($px - $x) < 0.65 && min($y1, $y2) < $py + 0.65 && max($y1, $y2) > $py - 0.65} {
+            return 0
+        }
+    }
     if {$from ne ""} {
         foreach jog $jogs {
             lassign $jog jx1 jx2 jy
@@ -791,13 +803,12 @@ fet XMcn     ota.XMcn
 fet XMnb     ota.XMnb
 fet XMcr     ota.XMcr
 fet XMlr     ota.XMlr
-resistor XRb ota.XRb
 fet XM6      ota.XM6
 resistor XRs ota.XRs
 fet XM8      ota.XM8
 resistor XRzp ota.XRz
 miller XCcp 5
-fet XMsw1    ota.XMsw
+fet XMsw1    ota.XMsw1
 fet XMta     cmfb.XMta
 fet XMa1     cmfb.XMa1
 fet XMa2     cmfb.XMa1
@@ -824,11 +835,12 @@ fet XM4b     ota.XM3b
 fet XMbc     ota.XMbc
 fet XMb      ota.XMb
 fet XMbs     ota.XMbs
+resistor XRb ota.XRb
 fet XM7      ota.XM6
 fet XM9      ota.XM8
 resistor XRzn ota.XRz
 miller XCcn 5
-fet XMsw2    ota.XMsw
+fet XMsw2    ota.XMsw2
 fet XMtb     cmfb.XMta
 fet XMb1     cmfb.XMa1
 fet XMb2     cmfb.XMa1
@@ -923,6 +935,13 @@ foreach {net x} {op 268.5 on 267.0} {
     trace_path m3 0.6 $cx $cy $x $cy
     stack $x $cy 3 4
     set extra($net) [list [list $x $cy]]
+}
+
+# pins of every net, before the first drop
+foreach {net members} $nets {
+    foreach {device terminal} $members {
+        lappend pads [list {*}$pin($device,$terminal) $net]
+    }
 }
 
 foreach {net members} $nets {

@@ -7,6 +7,10 @@
 * each pair. The held benches instantiate ccia_loop alone and break the loops
 * there. ccia_core and the other blocks come from the sign-off configuration,
 * extracted where they are drawn.
+* n-well junctions of the drawn core, which its extraction leaves out
+* (generated from the layout's well report)
+.include build/layout/ccia_core_wells.sp
+
 .subckt ccia vdd vss inp inn outp outn clk rst_n vref st_short st_inj
 xloop vdd vss inp inn outp outn clk rst_n vref st_short st_inj op on op on
 + nul nul ccia_loop
@@ -28,5 +32,8 @@ xcore  vdd vss inp inn outp outn ga gb gc gd p1 p2 p1b p2b rst vbp vbn vocm vg
 
 * input current null
 xnul   tail vt nul_drive rst vbn vdd vss nulamp
+
+* input pair well to substrate
+xwells wb vss ccia_core_wells
 
 .ends ccia_loop

@@ -20,10 +20,10 @@ XMtb    sb    vbp   vdd   vdd   sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps
 * and the loop transconductance. A wider pair crosses too close to the
 * second pole of the OTA, a narrower one leaves the tails without headroom.
 
-XMa1    cmc   outp  sa    sa    sg13_lv_pmos w=4u l=6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMa2    vss   vocm  sa    sa    sg13_lv_pmos w=4u l=6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMb1    cmc   outn  sb    sb    sg13_lv_pmos w=4u l=6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMb2    vss   vocm  sb    sb    sg13_lv_pmos w=4u l=6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMa1    cmc   outp  sa    sa    sg13_lv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMa2    vss   vocm  sa    sa    sg13_lv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb1    cmc   outn  sb    sb    sg13_lv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb2    vss   vocm  sb    sb    sg13_lv_pmos w=2u l=3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ------------------------------------------------------------------------------
 * Output diode
