@@ -5,9 +5,9 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all osdi rtl netlists wells check test signoff function plots clean
+.PHONY: all osdi rtl netlists wells extracted check test signoff function plots clean
 
-all: osdi rtl netlists layout wells
+all: osdi rtl netlists layout wells extracted
 
 # ------------------------------------------------------------------------------
 # Build from source
@@ -46,6 +46,14 @@ wells: build/layout/ccia_core_wells.sp
 
 build/layout/ccia_core_wells.sp: build/layout/ccia_core.gds scripts/wells_spice.tcl spice/ccia_core.sp
 	tclsh scripts/wells_spice.tcl build/layout/ccia_core.wells.txt spice/ccia_core.sp $@
+
+# The core's extracted netlist with each device's fingers as one instance,
+# which simulates about seven times faster than one instance per finger
+extracted: build/extracted/ccia_core_merged.spice
+
+build/extracted/ccia_core_merged.spice: build/layout/ccia_core.gds build/netlists/ccia_core.sp scripts/merge_fingers.tcl
+	signoff extract signoff/crossings/extract.toml ccia_core
+	tclsh scripts/merge_fingers.tcl build/extracted/ccia_core.spice $@
 
 # ------------------------------------------------------------------------------
 # Verification

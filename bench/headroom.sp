@@ -16,7 +16,7 @@ vsignal sig 0 0
 .control
 pre_osdi build/osdi/spinvalve.osdi
 set num_threads=1
-op
+.include bench/solve.ctl
 
 let shift = (0.5 * (v(xdut.xcore.xp) + v(xdut.xcore.xn)) - v(xdut.vocm)) * 1e3
 echo "op_shift_mv = $&shift"

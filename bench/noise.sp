@@ -15,9 +15,10 @@ vsignal sig 0 dc 0 ac 1
 
 .control
 set num_threads=1
-op
+.include bench/solve.ctl
 noise v(outp,outn) vsignal lin 3 19k 21k
-setplot noise1
+* the spectrum, made just before the integrated noise
+setplot previous
 let density = inoise_spectrum[1]
 let estimate = 1.11 * density * 1e9
 let raw = density * 1e9

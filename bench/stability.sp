@@ -12,13 +12,14 @@ vreset reset_level 0 {vdd}
 
 .control
 set num_threads=1
-op
+.include bench/solve.ctl
 
 * differential voltage run
 alter @vprobe_p[acmag] = 0.5
 alter @vprobe_n[acmag] = 0.5
 alter @vprobe_n[acphase] = 180
 ac dec 20 1 1g
+set differential_voltage = $curplot
 let tv_dm = -(v(drive_p) - v(drive_n)) / (v(op) - v(on))
 let ota_dm = -(v(drive_p) - v(drive_n)) / (v(xdut.xcore.xp) - v(xdut.xcore.xn))
 let beta_dm = (v(xdut.xcore.xp) - v(xdut.xcore.xn)) / (v(op) - v(on))
@@ -30,6 +31,7 @@ alter @iprobe_p[acmag] = 0.5
 alter @iprobe_n[acmag] = 0.5
 alter @iprobe_n[acphase] = 180
 ac dec 20 1 1g
+set differential_current = $curplot
 let load_dm = -(i(vprobe_p) - i(vprobe_n)) / 2
 let ti_dm = (0.5 - load_dm) / load_dm
 
@@ -40,6 +42,7 @@ alter @vprobe_p[acmag] = 0.5
 alter @vprobe_n[acmag] = 0.5
 alter @vprobe_n[acphase] = 0
 ac dec 20 1 1g
+set common_voltage = $curplot
 let tv_cm = -(v(drive_p) + v(drive_n)) / (v(op) + v(on))
 
 * common-mode current run
@@ -49,12 +52,15 @@ alter @iprobe_p[acmag] = 0.5
 alter @iprobe_n[acmag] = 0.5
 alter @iprobe_n[acphase] = 0
 ac dec 20 1 1g
+set common_current = $curplot
 let load_cm = -(i(vprobe_p) + i(vprobe_n)) / 2
 let ti_cm = (0.5 - load_cm) / load_cm
 
 * open-loop gain near DC and feedback factor at the chopper frequency
-let ota_db = db(ac1.ota_dm)
-let beta_db = db(ac1.beta_dm)
+set ota_ratio = ".ota_dm"
+set beta_ratio = ".beta_dm"
+let ota_db = db($differential_voltage$ota_ratio)
+let beta_db = db($differential_voltage$beta_ratio)
 meas ac a0_db find ota_db at=10
 meas ac beta_20k_db find beta_db at=20k
 let beta_inverse = 10^(-beta_20k_db / 20)
@@ -62,9 +68,13 @@ echo "a0_db = $&a0_db"
 echo "beta_inverse = $&beta_inverse"
 
 * phase margins
-* Each run left its ratio in its own plot, ac1 to ac4.
-let loop_dm = (ac1.tv_dm * ac2.ti_dm - 1) / (ac1.tv_dm + ac2.ti_dm + 2)
-let loop_cm = (ac3.tv_cm * ti_cm - 1) / (ac3.tv_cm + ti_cm + 2)
+* Each run left its ratio in its own plot. The names are spliced, because
+* ngspice reads a dot after a variable as part of its name.
+set voltage_dm = ".tv_dm"
+set current_dm = ".ti_dm"
+set voltage_cm = ".tv_cm"
+let loop_dm = ($differential_voltage$voltage_dm * $differential_current$current_dm - 1) / ($differential_voltage$voltage_dm + $differential_current$current_dm + 2)
+let loop_cm = ($common_voltage$voltage_cm * ti_cm - 1) / ($common_voltage$voltage_cm + ti_cm + 2)
 let gain_dm = db(loop_dm)
 let gain_cm = db(loop_cm)
 let phase_dm = 180 / pi * cph(loop_dm)

@@ -12,11 +12,12 @@ vreset reset_level 0 {vdd}
 
 .control
 set num_threads=1
-op
+.include bench/solve.ctl
 
 * voltage run
 alter @vprobe_null[acmag] = 1
 ac dec 20 0.1 100meg
+set voltage_run = $curplot
 let tv = -v(nul_drive) / v(nul)
 
 * current run
@@ -27,7 +28,8 @@ let load = -i(vprobe_null)
 let ti = (1 - load) / load
 
 * phase margin and low-frequency gain
-let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+set voltage_ratio = ".tv"
+let loop = ($voltage_run$voltage_ratio * ti - 1) / ($voltage_run$voltage_ratio + ti + 2)
 let gain = db(loop)
 let phase = 180 / pi * cph(loop)
 meas ac cross_null when gain=0 fall=1

@@ -11,12 +11,13 @@ vreset reset_level 0 0
 
 .control
 set num_threads=1
-op
+.include bench/solve.ctl
 
 * voltage run
 alter @vprobe_p[acmag] = 0.5
 alter @vprobe_n[acmag] = 0.5
 ac dec 20 1k 1g
+set voltage_run = $curplot
 let tv_cm = -(v(drive_p) + v(drive_n)) / (v(op) + v(on))
 
 * current run
@@ -29,7 +30,8 @@ let load_cm = -(i(vprobe_p) + i(vprobe_n)) / 2
 let ti_cm = (0.5 - load_cm) / load_cm
 
 * phase margin
-let loop_cm = (ac1.tv_cm * ti_cm - 1) / (ac1.tv_cm + ti_cm + 2)
+set voltage_ratio = ".tv_cm"
+let loop_cm = ($voltage_run$voltage_ratio * ti_cm - 1) / ($voltage_run$voltage_ratio + ti_cm + 2)
 let gain_cm = db(loop_cm)
 let phase_cm = 180 / pi * cph(loop_cm)
 meas ac cross_cm when gain_cm=0 fall=1

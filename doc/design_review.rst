@@ -10,7 +10,9 @@ requirements and the plan. They worked concrete cases through it by hand
 (headroom, range, stability and start-up at the worst corner, the logic's
 sequences, the CPU time of the longest run) and reported only faults they could
 show with a failing case. A second reading of the plan added the cases R2-1 to
-R2-3. Nothing in either reading was simulated. The plan was changed for each
+R2-3, and a review of the first cut and of the revised plan added R3-1 to
+R3-10, worked by hand and from the first cut's own runs. Nothing in the first
+two readings was simulated. The plan was changed for each
 finding, and the table in section 2 names the test or run that now covers it.
 
 2. Findings
@@ -119,6 +121,81 @@ in doc/.
      - Back-to-back pMOS with joined sources and well, their gates driven from
        that node through a replica-biased follower.
      - pseudo bench at every corner
+   * - R3-1
+     - At fast_hot the replica servo's wide pMOS sinks gave 40.5 of
+       49.0 nV/rtHz, through the shot noise of their channel, well junction
+       and gate currents, and the input pair's own gate current another 17.7.
+     - blocks noise
+     - A null loop on the tail with one long nMOS sink per input, which
+       carries only the net current. The pair's well sits 0.2 V below its
+       source, and the cmc units and pseudo-resistor bias were rebalanced.
+     - noise bench at every corner, ``make noise-groups`` for the split by
+       device group (datasheet), doc/failures/ota-noise-fast-hot.rst
+   * - R3-2
+     - The transient benches read within 1.3 ms of release while the inputs
+       climb for tens of milliseconds, and the settled state left the first
+       stage 1 mV below saturation at fast_hot.
+     - blocks every row in use
+     - The null holds the tail at vt, so the inputs settle one input
+       source-gate voltage below it, at vocm within the replica's match.
+     - headroom (settled_input_shift, saturation_margin) at every corner,
+       function (input_shift_mv, shift_0p1ms_mv, shift_1p3ms_mv)
+   * - R3-3
+     - The OTA's DC gain fell to 71 dB at ss, 85 C, 1.08 V.
+     - blocks selftest at a crossing
+     - The first-stage stack of R3-6, which keeps every device saturated
+       there.
+     - ``make crossings`` (doc/crossings.rst), dc_gain row
+   * - R3-4
+     - A difference in input current times 1.5 GOhm to 3 GOhm is a
+       differential DC at the OTA outputs, which nothing printed.
+     - degrades output range
+     - None needed while it stays within 0.15 V a side less the signal.
+     - offset bench, ota_output_dc row over 30 samples
+   * - R3-5
+     - Documents gave a met row as open and 1.3 nV/rtHz per fA/rtHz where
+       0.8 is right.
+     - cosmetic
+     - Corrected, and each document names the run that made its figures.
+     - none needed
+   * - R3-6
+     - With a working null the input device had 76 mV of source-drain
+       voltage at fast_hot and 4 mV at ff, 85 C, 1.08 V.
+     - blocks saturation_margin
+     - The tail sits at vt (about 0.71 vdd plus 0.29 of an input source-gate
+       voltage), vocm comes from a replica of the input device, the cascode
+       gate follows the tail through XRb, and a common-source resistor lifts
+       the first-stage outputs for the load cascodes.
+     - headroom at every corner, ``make crossings``
+   * - R3-7
+     - A null loop inside the drawn core could not be probed, and it runs
+       open through reset.
+     - blocks a stability check
+     - The null amplifier sits outside the core and its loop crosses the port
+       pair nul_drive and nul. Reset pulls the sink diode below its source.
+     - stability_null (null_phase_margin) at every corner, function
+       (shift at 0.1 ms and 1.3 ms), ``make release`` (20 ms)
+   * - R3-8
+     - Gate currents were quoted at a drain voltage the circuit never has.
+     - degrades margin
+     - The headroom bench prints each input device's gate current at its
+       operating point.
+     - headroom (gate_xm1_pa, gate_xm2_pa)
+   * - R3-9
+     - Magic's extraction carries no n-well junction, and the input pair's
+       well moves the reset common-mode margin.
+     - degrades margin
+     - The layout script reports each large well. The pair's well on wb is
+       added to ccia_loop from that report with the kit's ddnwpsub diode.
+       The cascode wells on d1 and d2 are inside the core and cannot be
+       added (pending, tool).
+     - stability_reset at every corner
+   * - R3-10
+     - At 71 dB the loop term is 3.8% to 4.1%, so the self-test reads about
+       94.6 mV at ss, 85 C, 1.08 V.
+     - blocks selftest at a crossing
+     - A0 of at least 84.4 dB at every corner and crossing.
+     - stability (a0_db, beta_inverse), dc_gain row, ``make crossings``
 
 3. Findings from simulation
 ===========================

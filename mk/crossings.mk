@@ -11,7 +11,7 @@ CROSSINGS_CORNERS := slow_hot fast_hot_low fast_cold slow_cold_bcs fast_hot_wcs
 CROSSINGS_BENCHES := startup pseudo held_op stability stability_reset stability_null headroom gain selftest
 CROSSINGS_WHOLE   := slow_hot fast_hot_low
 
-CROSSINGS_DESIGN  := $(wildcard spice/*.sp bench/*.sp bench/sensor/*) signoff/crossings/design.toml \
+CROSSINGS_DESIGN  := $(wildcard spice/*.sp bench/*.sp bench/sensor/*) \
                      scripts/midphase.tcl build/osdi/spinvalve.osdi build/rtl/eggmar_seq.vvp
 
 CROSSINGS_RUNS    := $(foreach corner,$(CROSSINGS_CORNERS),$(foreach bench,$(CROSSINGS_BENCHES),\
@@ -48,7 +48,7 @@ $(CROSSINGS_WORK)/crossings/%.log: $(CROSSINGS_DESIGN) $(CROSSINGS_CONFIG) $(wil
 	@echo "crossings: $(*F) at $(*D)"
 	@$(call CROSSINGS_STAMP,$(basename $@).revision)
 	@start=$$(date +%s); status=0; \
-	signoff sim $(CROSSINGS_CONFIG) $(*F) --corner $(*D) --samples 0 --schematic -j 1 --out $(basename $@) \
+	signoff sim $(CROSSINGS_CONFIG) $(*F) --corner $(*D) --samples 0 -j 1 --out $(basename $@) \
 	    > $@.part 2>&1 || status=$$?; \
 	echo $$(( $$(date +%s) - start )) > $(basename $@).seconds; \
 	if [ $$status -gt 1 ]; then cat $@.part; exit $$status; fi; \
@@ -67,7 +67,27 @@ $(MISMATCH_RUN): $(CROSSINGS_DESIGN) $(MISMATCH_CONFIG)
 	@echo "selftest-mismatch: 30 samples at tt"
 	@$(call CROSSINGS_STAMP,$(@D)/run.revision)
 	@start=$$(date +%s); status=0; \
-	signoff sim $(MISMATCH_CONFIG) selftest --schematic -j $(CROSSINGS_JOBS) --out $(@D)/run > $@.part 2>&1 || status=$$?; \
+	signoff sim $(MISMATCH_CONFIG) selftest --corner tt -j $(CROSSINGS_JOBS) --out $(@D)/run > $@.part 2>&1 || status=$$?; \
 	echo $$(( $$(date +%s) - start )) > $(@D)/run.seconds; \
 	if [ $$status -gt 1 ]; then cat $@.part; exit $$status; fi; \
 	mv $@.part $@
+
+# ------------------------------------------------------------------------------
+# Noise by device group
+# ------------------------------------------------------------------------------
+
+.PHONY: noise-groups
+
+noise-groups:
+	signoff sim $(CROSSINGS_CONFIG) noise_devices --schematic --corner tt,slow_cold,fast_hot \
+	    -j 3 --out $(CROSSINGS_WORK)/noise_devices
+
+# ------------------------------------------------------------------------------
+# Release over 20 ms
+# ------------------------------------------------------------------------------
+
+.PHONY: release
+
+release:
+	signoff sim $(CROSSINGS_CONFIG) release --corner tt,slow_cold,fast_hot \
+	    -j 3 --out $(CROSSINGS_WORK)/release

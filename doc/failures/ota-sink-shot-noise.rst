@@ -25,14 +25,17 @@ Each sink has its well at vdd. At fast_hot its source-well junction delivers
 about 0.9 nA into the input while the channel removes about 1.5 nA, so the
 net 0.37 nA is carried by two full shot-noise currents. A sink current
 noise i_n appears at the amplifier input as i_n / (2 pi f Cin), which is
-about 1.3 nV/rtHz per fA/rtHz at 20 kHz.
+about 0.8 nV/rtHz per fA/rtHz at 20 kHz (i / (2 pi 20 kHz Cin)).
 
 3. Fix
 ------
 
-Not fixed. Tying each sink well to its own source removes the junction
-current and leaves only the net current in the channel, but the sink gate
-then has to sit above the input common mode at fast_hot and the replica of
-the servo leaves saturation (residual -84 pA in the scratch run). The servo
-output has to move off the replica drain before the wells can follow the
-sources.
+Tying each sink well to its own source removes the junction current and
+leaves only the net current in the channel, but the sink gate then has to
+sit above the input common mode at fast_hot and the replica of the servo
+leaves saturation (residual -84 pA in the scratch run).
+
+The replica servo and its pMOS sinks were later replaced by a null loop
+closed on the tail of the input pair, with one long nMOS sink per input that
+carries only the net current (ota-null-sink-leakage.rst and
+ota-noise-fast-hot.rst).

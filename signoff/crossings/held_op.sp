@@ -12,7 +12,7 @@ vreset reset_level 0 {vdd}
 
 .control
 set num_threads=1
-op
+.include bench/solve.ctl
 
 let output = 0.5 * (v(op) + v(on))
 let input = 0.5 * (v(xdut.xcore.xp) + v(xdut.xcore.xn))

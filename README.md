@@ -11,10 +11,14 @@ The bridge signal is chopped at 20 kHz, passed through 10 pF input capacitors
 to the virtual ground of a fully differential two-stage Miller OTA and fed
 back through 100 fF capacitors. The output chopper demodulates it at the OTA
 output. Pseudo-resistors across the feedback capacitors set the OTA's DC
-operating point, and the OTA sinks a replica of its input pair's gate current
-at each input so that they can. A self-test mode shorts the inputs and injects
-the equivalent of 1 mV through one unit capacitor per side, run by the
-SystemVerilog sequencer eggmar_seq.
+operating point. The input pair's gate tunnelling current is removed at each
+input by one long nMOS sink, driven by a null loop that holds the pair's tail
+at a level from the bias block, so the inputs settle at vocm, which a replica
+of the input device sets. A self-test mode shorts the inputs and injects the
+equivalent of 1 mV through one unit capacitor per side, run by the
+SystemVerilog sequencer eggmar_seq. The signal core (choppers, capacitor
+array, OTA, CMFB and pseudo-resistors) is drawn by one Magic Tcl script from
+the kit's device generators and simulated extracted.
 
 ```
  bridge     +--------+  Cin 10p  +-----------------+       +---------+
@@ -25,7 +29,8 @@ SystemVerilog sequencer eggmar_seq.
                       Cst     ||   Cfb, pseudo_res    |
     st_drv -----------||------+|---||--/\/\--+--------+    (same on the other side)
   clk 20 kHz, rst_n -> clkgen -> phases, short, inject, reset
-  bias -> vbp, vbn, vocm, vg (pseudo-resistor bias)
+  bias -> vbp, vbn, vocm, vt, vg (pseudo-resistor bias)
+  nulamp: tail against vt -> nul, the OTA's input current sinks
   eggmar_seq (SystemVerilog) -> st_short, st_inj
 ```
 
@@ -68,10 +73,20 @@ tests, ending with a line 'N passed, N failed':
 
     make check
 
+The runs outside CI record their results in doc/ or print them:
+
+| Command | Run |
+|---|---|
+| `make crossings` | each block's shortest bench at the five crossings, into doc/crossings.rst |
+| `make selftest-mismatch` | the self-test over 30 mismatch samples at tt, into doc/selftest_mismatch.rst |
+| `make noise-groups` | the input noise split by device group on the schematic |
+| `make release` | the input common mode 0.1 ms, 1.3 ms and 20 ms after reset release |
+| `make layout-plot` | the layout picture doc/img/ccia_core_layout.png |
+
 ## Tools
 
 The project needs the sign-off command `signoff`, with ngspice, OpenVAF,
-Icarus Verilog, Tcl and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose
+Icarus Verilog, Magic, Tcl and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose
 last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has
 failed only on the items listed in signoff/pending, each with its reason.
 
@@ -81,10 +96,11 @@ The table below lists where each part lives.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit per block, and ccia.sp at the top, whose body ccia_loop exposes the loop for the stability benches |
+| spice/ | one hand-written subcircuit per block, ccia_core.sp for the drawn signal core, and ccia.sp at the top, whose body ccia_loop exposes the loops for the held benches |
 | rtl/ | eggmar_seq.sv, the self-test sequencer |
-| bench/ | ngspice decks, one per row, the shared harness and the bench sensor |
-| scripts/ | the mid-phase readout and the capacitor-array generator (Tcl) |
-| signoff/ | configuration, the locked limits and the pending list |
-| tests/ | the project's own tests and their cases |
-| doc/ | datasheet, design review and notes on design failures |
+| bench/ | ngspice decks, one per row, the shared harness, the held operating point and the bench sensor |
+| scripts/ | the layout script of the core (Magic Tcl), the mid-phase readout, the headroom probe search, the well junction netlist, the noise split, the capacitor-array generator and the crossing tables (Tcl), and the layout picture (KLayout Python) |
+| signoff/ | configurations, the locked limits and the pending list; signoff/crossings/ holds the runs outside CI |
+| mk/ | make rules of the layout and of the runs outside CI |
+| tests/ | the project's own tests, their cases and the planted faults |
+| doc/ | datasheet, design review, crossing and mismatch records, and notes on design failures |
