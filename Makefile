@@ -78,7 +78,7 @@ function: all
 # Datasheet plot, outside CI
 plots: all
 	signoff sim signoff/eggmar.toml function --corner tt --out build/signoff/plots
-	gnuplot -e "data='build/signoff/plots/spec/function/tt/function.dat'; output='doc/img/function_tt.png'; label='Function bench, tt, schematic: 2 mV peak at 1 kHz'" scripts/plot_output.gp
+	gnuplot -e "data='build/signoff/plots/spec/function/tt/function.dat'; output='doc/img/function_tt.png'; label='Function bench, tt, extracted core: 2 mV peak at 1 kHz'" scripts/plot_output.gp
 
 clean:
 	rm -rf build

@@ -61,10 +61,10 @@ set ota_ratio = ".ota_dm"
 set beta_ratio = ".beta_dm"
 let ota_db = db($differential_voltage$ota_ratio)
 let beta_db = db($differential_voltage$beta_ratio)
-meas ac a0_db find ota_db at=10
+meas ac gain_10hz find ota_db at=10
 meas ac beta_20k_db find beta_db at=20k
 let beta_inverse = 10^(-beta_20k_db / 20)
-echo "a0_db = $&a0_db"
+echo "a0_db = $&gain_10hz"
 echo "beta_inverse = $&beta_inverse"
 
 * phase margins

@@ -200,12 +200,14 @@ in doc/.
 3. Findings from simulation
 ===========================
 
-Two faults of the plan showed up only in simulation. The sg13_lv models carry
-gate tunnelling current, and a 700 um2 input pMOS at the input pair's bias
-pushes 0.04 nA (slow_cold) to 0.33 nA (fast_hot) out of its gate. That is
-more than a resistance of 1 GOhm or above can carry without moving the input
-by hundreds of millivolts, so a servo in the OTA sinks a replica of it at
-each input and the pseudo-resistor carries only the residual (input_shift
-row). The input pair's gate-drain overlap, about 0.2 pF, was multiplied by a
-first-stage gain of 80 and doubled the input capacitance, which halved the
-loop gain. Cascodes on the input devices removed it (doc/failures).
+Some faults of the plan showed up only in simulation, and each has a note in
+doc/failures. The sg13_lv input devices tunnel gate current, which the first
+cut removed with a replica servo whose wide sinks added more noise than they
+removed. The null loop that replaced it needed its sinks raised above vss,
+because a long nMOS at ff and 85 C leaks 1.5 nA with its gate on its source,
+and an output strong enough to rule out a second state in which the outputs
+sit at vdd and starve the input pair. The input pair's gate-drain overlap,
+about 0.2 pF, was multiplied by a first-stage gain of 80 and halved the loop
+gain until cascodes removed it. Over mismatch, the differential that reset
+leaves and the sinks' mismatch give an output transient at release, so the
+output short is wide and the self-test starts 1 ms after release.

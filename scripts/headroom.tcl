@@ -152,7 +152,8 @@ proc headroom::paths {table name} {
 # ------------------------------------------------------------------------------
 
 # Control lines that print the least margin of each device over its fingers,
-# and the gate current of each input device summed over its fingers
+# and the gate current and transconductance of each input device summed over
+# its fingers
 proc headroom::probe_lines {table top} {
     set lines {}
     foreach {name type paths} $table {
@@ -172,6 +173,12 @@ proc headroom::probe_lines {table top} {
                 lappend lines "let gate_$name = gate_$name + $device\[igs\] + $device\[igd\] + $device\[igb\]"
             }
             lappend lines "echo \"GATE $name \$&gate_$name\""
+            lappend lines "let gm_$name = 0"
+            foreach path $paths {
+                set device "@n.$top.$path.nsg13_lv_$type"
+                lappend lines "let gm_$name = gm_$name + $device\[gm\]"
+            }
+            lappend lines "echo \"GM $name \$&gm_$name\""
         }
     }
     return $lines
@@ -206,12 +213,15 @@ proc headroom::write_deck {template header netlist root table path} {
 proc headroom::figures {log table} {
     set margins [dict create]
     set gates [dict create]
+    set transconductances [dict create]
     set shift ""
     foreach line [split $log \n] {
         if {[regexp {^MARGIN (\S+) (\S*)$} $line -> name value]} {
             dict set margins $name $value
         } elseif {[regexp {^GATE (\S+) (\S*)$} $line -> name value]} {
             dict set gates $name $value
+        } elseif {[regexp {^GM (\S+) (\S*)$} $line -> name value]} {
+            dict set transconductances $name $value
         } elseif {[regexp {^op_shift_mv = (\S*)$} $line -> value]} {
             set shift $value
         }
@@ -240,6 +250,10 @@ proc headroom::figures {log table} {
             error "headroom: the run printed no gate current for $name"
         }
         lappend figures [format "gate_%s_pa = %.4g" $name [expr {[dict get $gates $name] * 1e12}]]
+        if {![dict exists $transconductances $name] || ![string is double -strict [dict get $transconductances $name]]} {
+            error "headroom: the run printed no transconductance for $name"
+        }
+        lappend figures [format "gm_%s_us = %.4g" $name [expr {[dict get $transconductances $name] * 1e6}]]
     }
     lappend figures [format "least_margin_mv = %.4g" $least]
     return $figures

@@ -72,6 +72,14 @@ test "headroom reports the least margin in millivolts" {
     near [figure $lines margin_xmc4_mv] 75 1e-6
     near [figure $lines op_shift_mv] 12.5 1e-9
     near [figure $lines gate_xm2_pa] 150 1e-6
+    near [figure $lines gm_xm1_us] 590 1e-6
+}
+
+test "headroom fails without a transconductance" {
+    set table [headroom::probe_table [case_text core_flat.sp] ccia_core]
+    set log [regsub -line {^GM xm2 .*$} [case_text headroom_ok.log] {}]
+    expect {[catch {headroom::figures $log $table} message]}
+    expect {[string match "*transconductance*" $message]}
 }
 
 test "headroom picks the least margin in either order" {

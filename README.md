@@ -36,26 +36,35 @@ the kit's device generators and simulated extracted.
 
 ## Results
 
-The table below gives the worst value of every row over tt, slow_cold and fast_hot, from `signoff run signoff/eggmar.toml` on the schematic (transistor netlists with estimated junction areas and wire loads, no extracted layout), last line SIGNOFF OPEN. Rows that are missed or not built stand in signoff/pending.
+The table below gives the worst value of every row over tt, slow_cold and
+fast_hot, from `make check` (`signoff run signoff/eggmar.toml` and
+`signoff/ccia_core.toml`) with the signal core extracted from its layout and
+the other blocks as schematics, last line SIGNOFF OPEN. The datasheet gives
+every corner. Rows that are missed or not built stand in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Closed-loop gain, 2 mV peak, 200 Hz to 2 kHz | 39.5 to 40.5 dB | 39.86 dB | fast_hot, 2 kHz | met |
-| Whole circuit from power-up, 1 kHz (tt) | 39.5 to 40.5 dB | 39.98 dB | tt | met |
-| Whole circuit from power-up, 1 kHz | 39.5 to 40.5 dB | 39.89 dB | fast_hot | met |
-| Input noise at 20 kHz, times 1.11 (estimate) | at most 25 nV/rtHz | 54.4 nV/rtHz | fast_hot (25.6 at tt) | missed |
-| Residual input offset, mean and 3 sigma, 30 samples | within 100 uV | 4.6 uV | tt | met |
-| Differential phase margin, choppers held | at least 55 deg | 97.6 deg | fast_hot | met |
-| Common-mode phase margin | at least 45 deg | 77.7 deg | fast_hot | met |
-| Common-mode phase margin in reset | at least 45 deg | 55.3 deg | fast_hot | met |
-| Self-test output | 97 to 103 mV | 98.8 mV | fast_hot | met |
-| Supply power at 1.2 V, tt | at most 100 uW | 78.7 uW | tt | met |
-| Pseudo-resistance over +/-0.2 V | at least 1 GOhm | 1.56 GOhm | fast_hot | met |
+| Closed-loop gain, 2 mV peak, 200 Hz to 2 kHz | 39.5 to 40.5 dB | 39.86 dB | tt, 2 kHz | met |
+| Whole circuit from power-up, 1 kHz (tt) | 39.5 to 40.5 dB | 39.87 dB | tt | met |
+| Whole circuit from power-up, 1 kHz | 39.5 to 40.5 dB | 39.87 dB | tt | met |
+| Input noise at 20 kHz, times 1.11 (estimate) | at most 25 nV/rtHz | 29.7 nV/rtHz | fast_hot (23.8 at tt, 22.0 at slow_cold) | missed |
+| The same on the drawn core alone (ccia_core) | at most 25 nV/rtHz | 29.7 nV/rtHz | fast_hot | missed |
+| Residual input offset, mean and 3 sigma, 30 samples | within 100 uV | 13.7 uV | tt | met |
+| Differential phase margin, choppers held | at least 55 deg | 96.9 deg | fast_hot | met |
+| Common-mode phase margin | at least 45 deg | 49.2 deg | fast_hot | met |
+| Common-mode phase margin in reset | at least 45 deg | 67.4 deg | slow_cold | met |
+| Null loop phase margin | at least 45 deg | 90.9 deg | tt | met |
+| OTA gain at 10 Hz | at least 84.4 dB | 94.4 dB | fast_hot | met |
+| Self-test output | 97 to 103 mV | 99.02 mV | slow_cold | met |
+| Supply power at 1.2 V, tt | at most 100 uW | 89.7 uW | tt | met |
+| Pseudo-resistance over +/-0.2 V | at least 1 GOhm | 1.88 GOhm | fast_hot | met |
 | Bias reference current after 1 us and 1 ms ramps | at least 1 uA | 1.50 uA | slow_cold | met |
-| Bias settling after full supply | at most 50 us | 0.68 us | slow_cold | met |
-| Input common mode minus vocm, 490 us after release | within 60 mV | 43 mV | fast_hot | met |
-| Input common mode minus vocm, operating point | within 60 mV | 133 mV | tt | missed |
-| Least saturation margin, OTA signal path | at least 50 mV | -1 mV | fast_hot | missed |
+| Bias settling after full supply | at most 50 us | 0.37 us | slow_cold | met |
+| Input common mode minus vocm, 490 us after release | within 60 mV | 17.4 mV | slow_cold | met |
+| Input common mode minus vocm, operating point | within 60 mV | 19.9 mV | slow_cold | met |
+| Least saturation margin, OTA signal path | at least 50 mV | 56.4 mV | fast_hot | met |
+| Differential DC at the OTA outputs, 30 samples | within 100 mV | 79.8 mV | tt | met |
+| Core DRC, LVS | zero errors, match | zero errors, match | | met |
 | THD at 400 Hz (model, stretch) | at most -60 dBc | not built |  | open |
 | Model gain against transistors at 1 kHz | within 0.2 dB | not built |  | open |
 | Sequencer bench, reset test, flow | 0 failures, 0 unknowns, no violation or negative slack | not built |  | open |
@@ -82,6 +91,7 @@ The runs outside CI record their results in doc/ or print them:
 | `make noise-groups` | the input noise split by device group on the schematic |
 | `make release` | the input common mode 0.1 ms, 1.3 ms and 20 ms after reset release |
 | `make layout-plot` | the layout picture doc/img/ccia_core_layout.png |
+| `make plots` | the output plot doc/img/function_tt.png (needs gnuplot) |
 
 ## Tools
 
