@@ -48,7 +48,7 @@ $(CROSSINGS_WORK)/crossings/%.log: $(CROSSINGS_DESIGN) $(CROSSINGS_CONFIG) $(wil
 	@echo "crossings: $(*F) at $(*D)"
 	@$(call CROSSINGS_STAMP,$(basename $@).revision)
 	@start=$$(date +%s); status=0; \
-	signoff sim $(CROSSINGS_CONFIG) $(*F) --corner $(*D) --samples 0 -j 1 --out $(basename $@) \
+	signoff sim $(CROSSINGS_CONFIG) $(*F) --corner $(*D) --samples 0 $(if $(filter gain,$(*F)),--at fsig=1000) -j 1 --out $(basename $@) \
 	    > $@.part 2>&1 || status=$$?; \
 	echo $$(( $$(date +%s) - start )) > $(basename $@).seconds; \
 	if [ $$status -gt 1 ]; then cat $@.part; exit $$status; fi; \
@@ -67,7 +67,7 @@ $(MISMATCH_RUN): $(CROSSINGS_DESIGN) $(MISMATCH_CONFIG)
 	@echo "selftest-mismatch: 30 samples at tt"
 	@$(call CROSSINGS_STAMP,$(@D)/run.revision)
 	@start=$$(date +%s); status=0; \
-	signoff sim $(MISMATCH_CONFIG) selftest --corner tt -j $(CROSSINGS_JOBS) --out $(@D)/run > $@.part 2>&1 || status=$$?; \
+	signoff sim $(MISMATCH_CONFIG) selftest --corner tt --schematic -j $(CROSSINGS_JOBS) --out $(@D)/run > $@.part 2>&1 || status=$$?; \
 	echo $$(( $$(date +%s) - start )) > $(@D)/run.seconds; \
 	if [ $$status -gt 1 ]; then cat $@.part; exit $$status; fi; \
 	mv $@.part $@
@@ -89,5 +89,5 @@ noise-groups:
 .PHONY: release
 
 release:
-	signoff sim $(CROSSINGS_CONFIG) release --corner tt,slow_cold,fast_hot \
+	signoff sim $(CROSSINGS_CONFIG) release --corner tt,slow_cold,fast_hot --schematic \
 	    -j 3 --out $(CROSSINGS_WORK)/release
