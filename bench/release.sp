@@ -22,7 +22,7 @@ rinject st_inj 0 1k
 .control
 set num_threads=1
 save v(xdut.xloop.xcore.xp) v(xdut.xloop.xcore.xn) v(xdut.xloop.vocm)
-tran 50n $&tstop 0 500n uic
+tran 20n $&tstop 0 200n uic
 let shift_wave = (0.5 * (v(xdut.xloop.xcore.xp) + v(xdut.xloop.xcore.xn)) - v(xdut.xloop.vocm)) * 1e3
 meas tran shift_early find shift_wave at=$&early
 meas tran shift_middle find shift_wave at=$&middle

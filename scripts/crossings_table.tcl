@@ -509,8 +509,9 @@ proc crossings::report {config_path work output benches} {
 proc crossings::mismatch {config_path work output} {
     set config [crossings::read_config $config_path]
     set corner [lindex [crossings::tables_of $config corner] 0]
+    # the self-test row over samples, not the included offset rows
     foreach row [crossings::tables_of $config spec] {
-        if {[dict exists $row samples]} {
+        if {[dict exists $row samples] && [string match "selftest.*" [dict get $row figure]]} {
             break
         }
     }

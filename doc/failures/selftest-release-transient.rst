@@ -34,3 +34,6 @@ spread in reset (30.3 mV to 16.8 mV sigma with 16 times the area, which
 moved the nominal level by 50 mV and was not kept). The selftest bench
 starts the sequence 1 ms after release, as a system that starts the
 self-test after power-up would, and the datasheet gives that wait.
+
+With these changes the 30 samples read 100.43 mV with a sigma of 0.14 mV,
+every sample met (``make selftest-mismatch``, schematic, doc/selftest_mismatch.rst).
