@@ -20,7 +20,7 @@ XM1     d1    inp   tail  wb    sg13_lv_pmos w=700u l=1u ng=80 as=135.6p ad=133p
 XM2     d2    inn   tail  wb    sg13_lv_pmos w=700u l=1u ng=80 as=135.6p ad=133p   ps=748.5u pd=730.4u
 
 * input cascodes, wells on their sources
-* They hold d1 and d2 one xRb drop below the tail, so the input devices keep
+* They hold d1 and d2 one XRb drop below the tail, so the input devices keep
 * a fixed source-drain voltage and their drains sit near their gates at 85 C.
 XMc1    x1    pcas  d1    d1    sg13_lv_pmos w=112u l=1u ng=16 as=22.8p  ad=21.28p ps=137.6u pd=118.08u
 XMc2    x2    pcas  d2    d2    sg13_lv_pmos w=112u l=1u ng=16 as=22.8p  ad=21.28p ps=137.6u pd=118.08u
@@ -28,7 +28,8 @@ XMc2    x2    pcas  d2    d2    sg13_lv_pmos w=112u l=1u ng=16 as=22.8p  ad=21.2
 * cascode gate, one input source-drain voltage and one cascode source-gate
 * voltage below the tail
 * The drop across XRb is the unit current times an rppd, so it grows with
-* temperature as the saturation voltage of the input devices does.
+* temperature like the saturation voltage of the input devices, though
+* faster, which leaves the cascodes short at 85 C and 1.08 V.
 XRb     tail  wb    vss   rppd w=0.5u l=376u b=0
 XMb     pcas  pcas  wb    wb    sg13_lv_pmos w=5.6u l=1u ng=1  as=0.95p  ad=0.95p  ps=6.16u  pd=6.16u
 XMbs    pcas  vbn   vss   vss   sg13_lv_nmos w=2u   l=2u ng=1  as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
@@ -49,7 +50,7 @@ XM4b    y2    cmc   vss   vss   sg13_lv_nmos w=4.8u l=2.4u ng=2 as=1.632p ad=0.9
 * This one branch sets all 35 half units, and its mismatch moves the output
 * common mode through the cmfb range, so it has two units.
 * The diode is cascoded like the loads, so its drain sits at the load drain
-* voltage and the 18 uA share holds at every corner.
+* voltage and the 17.5 uA share holds at every corner.
 XMbt    nb    vbp   vdd   vdd   sg13_lv_pmos w=8u   l=2u ng=2  as=2.72p  ad=1.52p  ps=17.36u pd=8.76u
 XMcn    nb    ncas  ynb   vss   sg13_lv_nmos w=10u  l=1u ng=2  as=3.4p   ad=1.9p   ps=21.36u pd=10.76u
 XMnb    ynb   nb    vss   vss   sg13_lv_nmos w=16u  l=8u ng=4  as=4.08p  ad=3.04p  ps=26.04u pd=17.52u
@@ -68,8 +69,9 @@ XMlr    yr    yr    vss   vss   sg13_lv_nmos w=8u   l=8u ng=1  as=2.72p  ad=2.72
 * Each input loses its net gate current through one long, narrow nMOS in weak
 * inversion, which carries no more than the leakage it removes and has no
 * well. The sinks are 12 um2 each, because their mismatch times the
-* pseudo-resistance is a differential offset at the OTA outputs. The null amplifier outside the core feeds its output current into
-* XMd through nul, closing the loop on the tail.
+* pseudo-resistance is a differential offset at the OTA outputs. The null
+* amplifier outside the core feeds its output current into XMd through nul,
+* closing the loop on the tail.
 XMnp    inp   nul   ns    vss   sg13_lv_nmos w=0.3u l=40u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMnn    inn   nul   ns    vss   sg13_lv_nmos w=0.3u l=40u  ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMd     nul   nul   ns    vss   sg13_lv_nmos w=1.5u l=2u   ng=1 as=0.51p  ad=0.51p  ps=3.68u pd=3.68u
@@ -137,7 +139,7 @@ XCcn9   zn    outn  cap_cmim w=8.11u l=8.11u
 * only the common-mode loop runs. The output short is wide because the
 * second-stage mismatch current through it leaves a differential on the
 * inputs, which the closed loop multiplies by 100 at release and the
-* pseudo-resistors then take milliseconds to bleed off.
+* pseudo-resistors then bleed off over about a millisecond.
 
 XMsw1   outp  rst   outn  vss   sg13_lv_nmos w=10u  l=0.13u ng=2 as=3.4p  ad=1.9p  ps=21.36u pd=10.76u
 XMsw2   x1    rst   x2    vss   sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
