@@ -62,7 +62,7 @@ xq1  qd    qg    vocm vocm sg13_lv_pmos w=60u   l=4u  ng=100 as=11.58p ad=11.4p 
 xq2  qf    vocm  qg   vss  sg13_lv_nmos w=2u    l=0.5u as=0.68p  ad=0.68p  ps=4.68u pd=4.68u $ follower copy
 xq3  qf    qf    vdd  vdd  sg13_lv_pmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ drain drop copy
 xq4  qg    vg    vss  vss  sg13_lv_nmos w=0.15u l=40u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ sink copy
-xq5  qd    qd    vss  vss  sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, so vg stays above 0.1 V
+xq5  qd    qd    vss  vss  sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weak, sets the replica drain level
 xq6  vg    qd    vss  vss  sg13_lv_nmos w=0.15u l=10u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ copy of xq5
 xq7  vg    vbp   vdd  vdd  sg13_lv_pmos w=0.3u  l=80u  as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 2 nA at tt
 xq8  vss   vg    vss  vss  sg13_lv_nmos w=20u   l=10u  as=6.8p   ad=6.8p   ps=40.68u pd=40.68u $ 2 pF, dominant pole
