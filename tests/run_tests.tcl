@@ -23,6 +23,14 @@ proc expect {condition} {
     }
 }
 
+# Text of a file in tests/cases
+proc case_text {name} {
+    set handle [open [file join [file dirname [info script]] cases $name] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc test {name body} {
     global passed failed missed known_misses
     set outcome [catch {uplevel 1 $body} message]

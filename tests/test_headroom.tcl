@@ -4,13 +4,6 @@
 
 source [file join [file dirname [info script]] .. scripts headroom.tcl]
 
-proc case_text {name} {
-    set handle [open [file join [file dirname [info script]] cases $name] r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc figure {lines name} {
     foreach line $lines {
         if {[regexp "^$name = (\\S+)\$" $line -> value]} {

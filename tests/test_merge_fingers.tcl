@@ -6,13 +6,6 @@ source [file join [file dirname [info script]] .. scripts merge_fingers.tcl]
 
 set cases [file join [file dirname [info script]] cases]
 
-proc case_file {name} {
-    set handle [open [file join $::cases $name] r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc instance {text name} {
     foreach line [split $text \n] {
         if {[lindex $line 0] eq $name} {
@@ -32,7 +25,7 @@ proc parameter {line name} {
 }
 
 test "merge joins fingers with drain and source in either order" {
-    set text [merge::merge_text [case_file fingers.sp]]
+    set text [merge::merge_text [case_text fingers.sp]]
     set line [instance $text X1]
     near [parameter $line w] 4e-6 1e-12
     expect {[parameter $line ng] == 2}
@@ -40,7 +33,7 @@ test "merge joins fingers with drain and source in either order" {
 }
 
 test "merge sums junctions on each net, not on each label" {
-    set line [instance [merge::merge_text [case_file fingers.sp]] X1]
+    set line [instance [merge::merge_text [case_text fingers.sp]] X1]
     near [parameter $line ad] 2e-12 1e-18
     near [parameter $line as] 5e-12 1e-18
     near [parameter $line pd] 6e-6 1e-12
@@ -48,31 +41,31 @@ test "merge sums junctions on each net, not on each label" {
 }
 
 test "merge keeps another length apart" {
-    set line [instance [merge::merge_text [case_file fingers.sp]] X3]
+    set line [instance [merge::merge_text [case_text fingers.sp]] X3]
     expect {[parameter $line ng] == 1}
     near [parameter $line l] 2e-6 1e-12
 }
 
 test "merge keeps capacitors and other devices" {
-    set text [merge::merge_text [case_file fingers.sp]]
+    set text [merge::merge_text [case_text fingers.sp]]
     expect {[string match "*X4 xp cp cap_cmim*" $text]}
     expect {[string match "*C0 d vss 1.5e-16*" $text]}
     expect {[parameter [instance $text X5] ng] == 1}
 }
 
 test "merge splits a shorted dummy's junctions evenly" {
-    set line [instance [merge::merge_text [case_file fingers.sp]] X0]
+    set line [instance [merge::merge_text [case_text fingers.sp]] X0]
     near [parameter $line ad] 3e-12 1e-18
     near [parameter $line as] 3e-12 1e-18
 }
 
 test "merge fails on an instance that has fingers already" {
-    expect {[catch {merge::merge_text [case_file fingers_ng.sp]} message]}
+    expect {[catch {merge::merge_text [case_text fingers_ng.sp]} message]}
     expect {[string match "*ng*" $message]}
 }
 
 test "merge fails on fingers with other parameters" {
-    expect {[catch {merge::merge_text [case_file fingers_params.sp]}]}
+    expect {[catch {merge::merge_text [case_text fingers_params.sp]}]}
 }
 
 test "merge fails on a garbled number" {
