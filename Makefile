@@ -5,7 +5,7 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all osdi rtl netlists wells extracted check test signoff function plots clean
+.PHONY: all osdi rtl netlists wells extracted check test signoff function clean
 
 all: osdi rtl netlists layout wells extracted
 
@@ -19,9 +19,14 @@ build/osdi/spinvalve.osdi: bench/sensor/spinvalve.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-rtl: build/rtl/eggmar_seq.vvp
+rtl: build/rtl/eggmar_seq.vvp build/rtl/eggmar_model.vvp
 
 build/rtl/eggmar_seq.vvp: rtl/eggmar_seq.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# The model is compiled again with each corner's parameters by its bench.
+build/rtl/eggmar_model.vvp: model/eggmar_model.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
@@ -74,11 +79,6 @@ signoff: all
 # Typical-corner function bench, printing its figures
 function: all
 	signoff sim signoff/eggmar.toml function --corner tt
-
-# Datasheet plot, outside CI
-plots: all
-	signoff sim signoff/eggmar.toml function --corner tt --out build/signoff/plots
-	gnuplot -e "data='build/signoff/plots/spec/function/tt/function.dat'; output='doc/img/function_tt.png'; label='Function bench, tt, extracted core: 2 mV peak at 1 kHz'" scripts/plot_output.gp
 
 clean:
 	rm -rf build

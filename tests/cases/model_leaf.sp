@@ -1,0 +1,2 @@
+* leaf
+c1 a 0 1p

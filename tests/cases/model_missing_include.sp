@@ -1,0 +1,2 @@
+top deck
+.include tests/cases/model_absent.sp
