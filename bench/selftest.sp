@@ -57,7 +57,7 @@ let end_edge = floor(inject_fall / 25u + 0.5) * 25u
 let base_from = start_edge - 200u
 let inject_from = end_edge - 400u
 let out = v(outp) - v(outn)
-wrdata selftest.dat out
+wrdata selftest.dat out v(st_short) v(st_inj)
 echo "-signal out -from $&inject_from -to $&end_edge -base_from $&base_from -base_to $&start_edge -name selftest_mv -scale 1e3" > selftest.read
 .endc
 .end

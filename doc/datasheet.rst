@@ -6,19 +6,24 @@ Eggmar chopper instrumentation amplifier, datasheet
 ==============
 
 Eggmar is a capacitively coupled chopper instrumentation amplifier in IHP
-SG13G2 for a spin-valve bead-detection bridge. The bridge output is chopped at
-20 kHz by four nMOS switches and coupled through 10 pF cap_cmim capacitors
-(100 units of 100 fF) into the inputs of a fully differential two-stage Miller
-OTA. One 100 fF unit from each input to the opposite output sets the gain to
-100. The output chopper demodulates the signal at the OTA outputs into the
-2 pF sampling capacitors of the converter that follows, which averages each
-chopper half-period from 3 us to 22 us after the edge.
+SG13G2 for a spin-valve bead-detection bridge. It amplifies the bridge
+output by 40 dB with about 25 nV/rtHz of input noise, runs from 1.08 V to
+1.32 V over 0 C to 85 C and drives the 2 pF sampling capacitors of the
+converter that follows.
+
+The bridge output is chopped at 20 kHz by four nMOS switches and coupled
+through 10 pF cap_cmim capacitors (100 units of 100 fF) into the inputs of a
+fully differential two-stage Miller OTA. One 100 fF unit from each input to
+the opposite output sets the gain to 100. The output chopper demodulates the
+signal at the OTA outputs into the 2 pF loads. The converter averages each
+chopper half-period from 3 us to 22 us after the edge, and every gain,
+self-test and model figure below is read the same way.
 
 The OTA input pair (700 um2 per device, 20 uA a side, weak inversion) is
 cascoded so that its gate-drain overlap sees no first-stage gain, and its
-nMOS loads are cascoded for DC gain. The input devices tunnel 0.05 nA to
-0.15 nA of gate current at their operating point, more than the
-pseudo-resistors (1.3 GOhm to 3 GOhm) can carry. A null loop therefore sinks
+nMOS loads are cascoded for DC gain. The input devices tunnel 0.03 nA to
+0.1 nA of gate current at their operating point, more than the
+pseudo-resistors (1.9 GOhm to 3 GOhm) can carry. A null loop therefore sinks
 the net current at each input through one long nMOS in weak inversion. Its
 amplifier, outside the drawn core, compares the input pair's tail with vt
 from the bias block, so the inputs settle one input source-gate voltage below
@@ -55,6 +60,21 @@ st_short      input      shorts the inputs (both input capacitors on inp)
 st_inj        input      injects 100 mV steps on one unit per side
 ============  =========  ======================================================
 
+The self-test sequencer eggmar_seq runs on the chopper clock and has the pins
+below.
+
+============  =========  ======================================================
+Pin           Direction  Function
+============  =========  ======================================================
+clk           input      20 kHz chopper clock
+rst_n         input      active low, asynchronous, clears the sequence
+start         input      a rising edge starts one self-test sequence
+st_short      output     to ccia st_short
+st_inj        output     to ccia st_inj
+busy          output     high while a sequence runs
+done          output     high from the end of a sequence to the next start
+============  =========  ======================================================
+
 3. Operation
 ============
 
@@ -71,57 +91,83 @@ appear only as a ripple at 20 kHz.
 3.2 Self-test
 -------------
 
-The self-test must start at least 1 ms after rst_n is released, because the
-output settles from reset with the pseudo-resistor time constant of about
-0.3 ms.
+eggmar_seq takes start on its rising edge at a clock edge and runs the
+sequence below, counted in chopper cycles. A start held high runs one
+sequence. A start that is high when rst_n is released is taken at the first
+clock edge.
 
-eggmar_seq runs the self-test from its start input: it asserts st_short,
-waits 8 chopper cycles, asserts st_inj for 16 cycles, releases st_inj, waits 4
-cycles and releases st_short. While st_inj is high the bottom plate of one
-unit capacitor per side is switched between vss and vref in step with the
-chopper, which carries the charge of a 1 mV input. The output reads 100 mV
-above its level during the input short.
+=====================  ======  ========  ======  ======  ======
+Phase                  Cycles  st_short  st_inj  busy    done
+=====================  ======  ========  ======  ======  ======
+idle                   any     low       low     low     held
+input short            8       high      low     high    low
+injection              16      high      high    high    low
+release                4       high      low     high    low
+end                    any     low       low     low     high
+=====================  ======  ========  ======  ======  ======
+
+While st_inj is high the bottom plate of one unit capacitor per side is
+switched between vss and vref in step with the chopper, which carries the
+charge of a 1 mV input. The output reads 100 mV above its level during the
+input short. The self-test must start at least 1 ms after rst_n is released,
+because the output settles from reset with the pseudo-resistor time constant
+of about 0.3 ms. All outputs of eggmar_seq are gated with rst_n, so they are
+low and known while reset is held.
 
 4. Electrical characteristics
 =============================
 
 The table lists every row of the specification and the project's own rows
 at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot
-(ff, 1.32 V, 85 C, passives bcs), from ``make check`` (``signoff run
-signoff/eggmar.toml``). Every figure is from the extracted signal core, with
-the bias, clock generator, self-test driver and null amplifier as schematics
-(marked extracted), except the offset and OTA output DC, which are over 30
-mismatch samples at tt, and the sequencer, model and flow rows, which are not
-built yet.
+(ff, 1.32 V, 85 C, passives bcs). Every figure comes from ``make check``
+(``signoff run signoff/eggmar.toml``) on the commit named in section 9. The
+column Source says what was simulated: extracted is the signal core
+extracted from its layout with the bias, clock generator, self-test driver
+and null amplifier as schematics, schematic is every block as a schematic,
+and model is the real-number model with its parameters from the extracted
+core at the same corner.
 
-==================================================  ===================  ===========  ===========  ===========
-Row                                                 Limit                tt           slow_cold    fast_hot
-==================================================  ===================  ===========  ===========  ===========
-Gain, 2 mV peak, 200 Hz (dB)                        39.5 to 40.5         39.88        39.88        39.89
-Gain, 2 mV peak, 1 kHz (dB)                         39.5 to 40.5         39.87        39.87        39.89
-Gain, 2 mV peak, 2 kHz (dB)                         39.5 to 40.5         39.86        39.86        39.88
-Whole circuit from power-up, 1 kHz (dB)             39.5 to 40.5         39.87        39.87        39.89
-Input noise at 20 kHz, estimate (nV/rtHz)           at most 25           23.8         22.0         29.7 (missed)
-Differential phase margin (deg)                     at least 55          98.8         99.4         96.9
-Common-mode phase margin (deg)                      at least 45          56.1         63.1         49.2
-Common-mode phase margin in reset (deg)             at least 45          68.5         67.4         69.4
-Null loop phase margin (deg)                        at least 45          90.9         91.7         92.5
-OTA gain at 10 Hz (dB)                              at least 84.4        95.4         95.1         94.4
-Self-test output (mV)                               97 to 103            99.11        99.02        99.25
-Supply power (uW)                                   at most 100, tt      89.7         60.2         141.7
-Pseudo-resistance, least over +/-0.2 V (GOhm)       at least 1           2.13         2.93         1.88
-Bias current after 1 us and 1 ms ramps (uA)         at least 1           1.98         1.50         2.81
-Bias settling after full supply (us)                at most 50           0.11         0.37         0.08
-Input shift, operating point (mV)                   -60 to 60            16.7         19.9         0.6
-Input shift 0.1 ms after release (mV)               (printed)            20.1         17.7         9.0
-Input shift 0.49 ms after release (mV)              -60 to 60            17.2         17.4         2.0
-Input shift 1.3 ms after release (mV)               (printed)            13.6         14.8         -3.6
-Least saturation margin, OTA signal path (mV)       at least 50          75.5         57.1         56.4
-Gate current of each input device (pA)              (printed)            83           30           100
-Transconductance of each input device (uS)          (printed)            528          447          609
-==================================================  ===================  ===========  ===========  ===========
+==================================================  =============  =========  ========  =========  ========
+Row                                                 Limit          Source     tt        slow_cold  fast_hot
+==================================================  =============  =========  ========  =========  ========
+Gain, 2 mV peak, 200 Hz (dB)                        39.5 to 40.5   extracted  39.88     39.88      39.89
+Gain, 2 mV peak, 1 kHz (dB)                         39.5 to 40.5   extracted  39.87     39.87      39.89
+Gain, 2 mV peak, 2 kHz (dB)                         39.5 to 40.5   extracted  39.86     39.86      39.88
+Whole circuit from power-up, 1 kHz (dB)             39.5 to 40.5   extracted  39.87     39.87      39.89
+Input noise at 20 kHz, estimate (nV/rtHz)           at most 25     extracted  23.8      22.0       29.7 (1)
+Differential phase margin (deg)                     at least 55    extracted  98.8      99.4       96.9
+Common-mode phase margin (deg)                      at least 45    extracted  56.1      63.1       49.2
+Common-mode phase margin in reset (deg)             at least 45    extracted  68.5      67.4       69.4
+Null loop phase margin (deg)                        at least 45    extracted  90.9      91.7       92.5
+OTA gain at 10 Hz (dB)                              at least 84.4  extracted  95.4      95.1       94.4
+Self-test output (mV)                               97 to 103      extracted  99.11     99.02      99.25
+Supply power (uW)                                   at most 100    extracted  89.7      60.2 (2)   141.7 (2)
+Pseudo-resistance, least over +/-0.2 V (GOhm)       at least 1     schematic  2.13      2.93       1.88
+Bias current after 1 us and 1 ms ramps (uA)         at least 1     schematic  1.98      1.50       2.81
+Bias settling after full supply (us)                at most 50     schematic  0.11      0.37       0.08
+Input shift, operating point (mV)                   -60 to 60      extracted  16.7      19.9       0.6
+Input shift 0.49 ms after release (mV)              -60 to 60      extracted  17.2      17.4       2.0
+Least saturation margin, OTA signal path (mV)       at least 50    extracted  75.5      57.1       56.4
+Model gain minus transistor gain, 1 kHz (dB)        within 0.2     model      0.059     0.050      0.030
+THD, 2 mV peak, 400 Hz (dBc, stretch)               at most -60    model      -74.7     -75.3      -72.9
+==================================================  =============  =========  ========  =========  ========
 
-The rows over mismatch are given below, from the same run.
+(1) Missed. The input pair's own gate-current shot noise sets a floor near
+26 nV/rtHz at fast_hot, and five recorded attempts after the first cut
+reached 30.1 nV/rtHz at best on the schematic. The row stays open with its
+best figure (section 8).
+
+(2) Power is specified at tt only and is printed at the other corners.
+
+Noise is an estimate from .noise with the choppers held in phase 1, at
+20 kHz, times 1.11 for folding, because ngspice has no periodic noise
+analysis. The bridge resistors are included, the spin valve's Hooge noise is
+not, since in operation it lies at base band with the signal. The THD is
+taken from harmonics 2 to 10 of a 40-period record of the model, with its
+input noise in, so the noise in those ten bins sets most of the figure.
+
+The rows over mismatch are given below, from the same run (30 samples with
+fixed seeds at tt, schematic, since mismatch acts on the devices).
 
 ==================================================  ===================  ==========================
 Row                                                 Limit                30 samples at tt
@@ -130,11 +176,21 @@ Residual input offset, mean and 3 sigma (uV)        within 100           -13.7 t
 Differential DC at the OTA outputs (mV)             within 100           -79.8 to 25.0
 ==================================================  ===================  ==========================
 
-Noise is an estimate from .noise with the choppers held in phase 1, at
-20 kHz, times 1.11 for folding, because ngspice has no periodic noise
-analysis. The bridge resistors are included, the spin valve's Hooge noise is
-not, since in operation it lies at base band with the signal. Power is
-specified at tt only and is printed at the other corners.
+The logic rows are run once, since logic simulation has no process corner.
+The flow times its own slow and fast corners.
+
+==================================================  ==============  =========================================
+Row                                                 Limit           Result
+==================================================  ==============  =========================================
+Sequencer testbench failures                        0               0 (self-test step 99.38 mV in the model)
+Outputs unknown after reset (Icarus)                0               0
+Routed violations, stock OpenROAD flow              0               0
+Worst setup slack, slow and fast, 5% derate (ns)    at least 0      39999.10 (slow)
+Worst hold slack, slow and fast, 5% derate (ns)     at least 0      0.185 (fast)
+==================================================  ==============  =========================================
+
+5. Noise by device group
+========================
 
 The split of the noise by device group is given below, before the factor of
 1.11, from ``make noise-groups`` on the schematic (the extracted core
@@ -156,25 +212,104 @@ total                   21.2    19.0       27.6
 
 The input pair's transconductance follows the beta multiplier's current,
 which rises with temperature, so it stays within 15% of its typical value
-over the corners. That is what the noise needs, and no target is set on the
-current itself.
+over the corners (528 uS, 447 uS and 609 uS per device). That is what the
+noise needs, and no target is set on the current itself.
 
-5. Plots
-========
+6. Real-number model
+====================
 
-The plot below shows the demodulated output of the function bench at tt
-(``make plots``, extracted signal core), with the samples inside the
-converter window.
+model/eggmar_model.sv is a real-number SystemVerilog model of ccia for
+system simulation. It steps every 50 ns and computes, in this order: the
+input short, the input-referred offset and seeded white noise, the input
+chopper, the self-test charge (st_inj times vref over 100, chopped), the
+closed-loop gain with one pole, the pseudo-resistor corner, the OTA's own
+output offset, its static error (a quadratic and a cubic term of the
+output), the output chopper and the converter window. Reset holds the
+output at zero. Its ports follow ccia, with real vin and vref in and real
+vout, the window average sample and its count sample_count out.
+
+The model bench (``scripts/model.tcl``) takes the parameters from the held
+loop at each corner: gain, feedback corner and pole from .ac, the noise
+density at 20 kHz from .noise, the feedback factor at 20 kHz, the OTA output
+offset from the operating point, and the static error from a sweep of the
+output over +/-0.2 V. The input offset is the output DC of a transistor
+transient at 1 kHz over the gain, and the same transient gives the
+transistor gain that the model is held to. The parameters below come from
+the run named in section 9, on the extracted core.
+
+=========================================  ==========  ==========  ==========
+Parameter                                  tt          slow_cold   fast_hot
+=========================================  ==========  ==========  ==========
+Mid-band closed-loop gain (V/V)            99.34       99.17       99.55
+Pseudo-resistor corner (Hz)                797         532         1404
+Closed-loop pole (kHz)                     506         398         633
+Input noise, held, before x1.11 (nV/rtHz)  21.5        19.8        26.7
+Input offset (uV)                          3.0         3.7         1.6
+OTA output offset (mV)                     -0.16       0.82        -0.07
+Static OTA gain (dB)                       95.4        95.1        94.4
+Cubic term NL3 (1/V2)                      3.5e-4      3.8e-4      5.4e-4
+Model gain, 1 kHz (dB)                     39.932      39.924      39.925
+Transistor gain, 1 kHz (dB)                39.873      39.874      39.895
+=========================================  ==========  ==========  ==========
+
+The default parameters of the module are those of tt. The sequencer's
+testbench uses them.
+
+7. Typical curves
+=================
+
+The plots below come from ``make plots`` (``signoff sim`` at tt on the
+extracted core, plotted by the committed gnuplot scripts).
+
+The closed-loop gain of the held loop is given below. The chopped signal
+band lies at 18 kHz to 22 kHz, shaded, where the gain is flat. The fall
+below 1 kHz is the pseudo-resistor corner, which the chopped signal does not
+see.
+
+.. image:: img/gain_tt.png
+
+The input noise density of the held loop is given below, an estimate from
+.noise. In operation the base-band signal is read at the chopper frequency,
+so its noise is the density at 20 kHz times 1.11.
+
+.. image:: img/noise_tt.png
+
+The demodulated output of the function bench over one period of a 1 kHz,
+2 mV peak signal is given below, with the samples inside the converter
+window.
 
 .. image:: img/function_tt.png
 
-6. Open items
+One self-test sequence is given below, with st_short and st_inj drawn as
+logic levels below the output.
+
+.. image:: img/selftest_tt.png
+
+The spectrum of the model's 400 Hz record at tt, in converter samples, is
+given below. The floor of about -86 dBc a bin is the model's input noise,
+and no harmonic rises above it.
+
+.. image:: img/spectrum_tt.png
+
+8. Open items
 =============
 
-Every row that is not met and every part that is not built yet stands in
-signoff/pending with its reason. The noise row is missed at fast_hot, where
-the input pair's own gate-current shot noise sets a floor near 26 nV/rtHz
-(doc/failures/ota-noise-fast-hot.rst). The real-number model, the
-sequencer's bench, reset test and flow are not built yet. The crossing runs
-and the self-test over mismatch are recorded in doc/crossings.rst and
-doc/selftest_mismatch.rst.
+Every row that is not met stands in signoff/pending with its reason. The
+noise row is missed at fast_hot (29.7 nV/rtHz against 25). The crossings
+outside the sign-off corners are recorded in the crossing record, where the
+input cascodes keep less than 50 mV of saturation margin at 85 C and
+1.08 V. The release run to 20 ms did not complete. The flow's timing uses
+one extraction corner for both timing corners.
+
+9. Runs
+=======
+
+The runs behind this datasheet are named below.
+
+===============================  ===================================================
+Run                              Figures
+===============================  ===================================================
+make check on commit COMMIT      sections 4 and 6, every corner and sample
+make noise-groups                section 5
+make plots                       section 7
+===============================  ===================================================

@@ -38,8 +38,9 @@ in doc/.
      - blocks selftest, gain, model_gain
      - The converter reads each half-period at mid-phase, and every gain,
        function and self-test figure is read the same way. The continuous mean
-       is printed beside it.
-     - gain bench (gain_db and gain_mean_db), function, selftest
+       is printed beside it. The model averages the same window.
+     - gain bench (gain_db and gain_mean_db), function, selftest, model
+       bench (model and transistor gain both read in the window)
    * - DR-2
      - A diode-connected pseudo-resistor is 70 GOhm at tt and over 1 TOhm at
        slow_cold, and the input pair's gate current lifts the OTA inputs out

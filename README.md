@@ -39,8 +39,10 @@ the kit's device generators and simulated extracted.
 The table below gives the worst value of every row over tt, slow_cold and
 fast_hot, from `make check` (`signoff run signoff/eggmar.toml` and
 `signoff/ccia_core.toml`) with the signal core extracted from its layout and
-the other blocks as schematics, last line SIGNOFF OPEN. The datasheet gives
-every corner. Rows that are missed or not built stand in signoff/pending.
+the other blocks as schematics, last line SIGNOFF OPEN. The model rows
+compare the real-number model, with its parameters from the extracted core,
+against the transistors at each corner. The logic rows are run once. The
+datasheet gives every corner. Rows that are missed stand in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -65,9 +67,12 @@ every corner. Rows that are missed or not built stand in signoff/pending.
 | Least saturation margin, OTA signal path | at least 50 mV | 56.4 mV | fast_hot | met |
 | Differential DC at the OTA outputs, 30 samples | within 100 mV | 79.8 mV | tt | met |
 | Core DRC, LVS | zero errors, match | zero errors, match | | met |
-| THD at 400 Hz (model, stretch) | at most -60 dBc | not built |  | open |
-| Model gain against transistors at 1 kHz | within 0.2 dB | not built |  | open |
-| Sequencer bench, reset test, flow | 0 failures, 0 unknowns, no violation or negative slack | not built |  | open |
+| Model gain minus transistor gain at 1 kHz | within 0.2 dB | 0.059 dB | tt | met |
+| THD, 2 mV peak at 400 Hz (model, stretch) | at most -60 dBc | -72.9 dBc | fast_hot | met |
+| Sequencer testbench failures | 0 | 0 | | met |
+| Sequencer outputs unknown after reset (Icarus) | 0 | 0 | | met |
+| Sequencer routed violations (stock OpenROAD flow) | 0 | 0 | | met |
+| Sequencer setup and hold slack, slow and fast, 5% derate | at least 0 ns | 39999.10 ns, 0.185 ns | slow, fast | met |
 
 ## Commands
 
@@ -91,13 +96,15 @@ The runs outside CI record their results in doc/ or print them:
 | `make noise-groups` | the input noise split by device group on the schematic |
 | `make release` | the input common mode 0.1 ms, 1.3 ms and 20 ms after reset release |
 | `make layout-plot` | the layout picture doc/img/ccia_core_layout.png |
-| `make plots` | the output plot doc/img/function_tt.png (needs gnuplot) |
+| `make plots` | the datasheet's plots in doc/img/ from runs at tt (needs gnuplot) |
+| `make flow` | the sequencer through the stock OpenROAD flow, in build/flow |
 
 ## Tools
 
 The project needs the sign-off command `signoff`, with ngspice, OpenVAF,
-Icarus Verilog, Magic, Tcl and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose
-last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has
+Icarus Verilog, Magic, Yosys, OpenROAD with OpenSTA, OpenROAD-flow-scripts
+under `$FLOW_HOME`, Tcl and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run
+whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has
 failed only on the items listed in signoff/pending, each with its reason.
 
 ## Layout of the tree
@@ -108,9 +115,11 @@ The table below lists where each part lives.
 |---|---|
 | spice/ | one hand-written subcircuit per block, ccia_core.sp for the drawn signal core, and ccia.sp at the top, whose body ccia_loop exposes the loops for the held benches |
 | rtl/ | eggmar_seq.sv, the self-test sequencer |
-| bench/ | ngspice decks, one per row, the shared harness, the held operating point and the bench sensor |
-| scripts/ | the layout script of the core (Magic Tcl), the mid-phase readout, the headroom probe search, the well junction netlist, the noise split, the capacitor-array generator and the crossing tables (Tcl), and the layout picture (KLayout Python) |
+| model/ | eggmar_model.sv, the real-number model of ccia |
+| flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
+| bench/ | ngspice decks, one per row, the shared harness, the held operating point, the bench sensor, and the SystemVerilog testbenches of the model and the sequencer |
+| scripts/ | the layout script of the core (Magic Tcl), the mid-phase readout, the model bench, the flow driver, the headroom probe search, the well junction netlist, the noise split, the capacitor-array generator and the crossing tables (Tcl), the plots (gnuplot) and the layout picture (KLayout Python) |
 | signoff/ | configurations, the locked limits and the pending list; signoff/crossings/ holds the runs outside CI |
-| mk/ | make rules of the layout and of the runs outside CI |
+| mk/ | make rules of the layout, the plots, the flow and the runs outside CI |
 | tests/ | the project's own tests, their cases and the planted faults |
 | doc/ | datasheet, design review, crossing and mismatch records, and notes on design failures |
