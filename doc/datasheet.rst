@@ -306,10 +306,16 @@ one extraction corner for both timing corners.
 
 The runs behind this datasheet are named below.
 
-===============================  ===================================================
-Run                              Figures
-===============================  ===================================================
-make check on commit COMMIT      sections 4 and 6, every corner and sample
-make noise-groups                section 5
-make plots                       section 7
-===============================  ===================================================
+=====================================  ===================================================
+Run                                    Figures
+=====================================  ===================================================
+make check on commit 559baab           sections 4 and 6, every corner and sample
+make noise-groups, an earlier commit  section 5
+make plots, before commit 1998009      section 7
+=====================================  ===================================================
+
+The make check run was .ci/run on a clean clone with an empty HOME. It took
+23 minutes on 8 cores and ended SIGNOFF OPEN for both configurations, with
+the noise rows as the only open rows. The plots were made with the circuit
+and benches of commit 559baab, before their scripts were committed in
+1998009.
