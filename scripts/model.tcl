@@ -384,7 +384,7 @@ proc model::write_parameters {parameters path} {
     close $handle
 }
 
-proc model::run_model {root folder frequency from_us periods name} {
+proc model::run_model {folder frequency from_us periods name} {
     variable amplitude
     set record [file join $folder $name.dat]
     set arguments [list +frequency=$frequency +amplitude=$amplitude +from_us=$from_us \
@@ -448,9 +448,9 @@ proc model::main {} {
             [file join $root bench model_tb.sv] [file join $root model eggmar_model.sv] 2>@1} log]} {
         error "model: iverilog failed: $log"
     }
-    set points [run_model $root $folder $signal_hz $read_us 1 model_1k]
+    set points [run_model $folder $signal_hz $read_us 1 model_1k]
     set model_db [expr {20 * log10([amplitude $points $signal_hz [expr {$read_us * 1e-6}]] / $amplitude)}]
-    set points [run_model $root $folder $thd_hz $thd_from_us $thd_periods model_thd]
+    set points [run_model $folder $thd_hz $thd_from_us $thd_periods model_thd]
     set thd_dbc [thd $points $thd_hz $harmonics]
 
     puts [join [figure_lines $parameters $transistor_db $model_db $thd_dbc] \n]
