@@ -19,7 +19,6 @@ set wr_vecnames
 let level = 0
 let half = 0
 let opposite = 0
-let sweep_attempt = 0
 let holding = 0
 .include bench/solve.ctl
 
@@ -34,9 +33,9 @@ echo "ota_offset_v = $&ota_offset"
 ac dec 40 100 100meg
 let magnitude = mag(v(outp) - v(outn))
 let phase = 180 / pi * cph(v(outp) - v(outn))
-let level = magnitude / vecmax(magnitude) - 1 / sqrt(2)
-meas ac corner when level=0 rise=1
-meas ac pole when level=0 fall=last
+let from_edge = magnitude / vecmax(magnitude) - 1 / sqrt(2)
+meas ac corner when from_edge=0 rise=1
+meas ac pole when from_edge=0 fall=last
 meas ac gain_20k find magnitude at=20k
 meas ac phase_20k find phase at=20k
 let middle = gain_20k * sqrt(1 + (corner / 20k)^2) * sqrt(1 + (20k / pole)^2)
@@ -70,10 +69,10 @@ wrdata model_noise.dat inoise_spectrum
 * static error over the output range
 * A differential DC level in series with the feedback path sets op - drive,
 * so the OTA output goes to minus the level. The loop can latch, so each
-* level is solved again with another gmin until the output holds, as in
-* solve.ctl. A DC sweep from one level to the next jumped to the latched
-* state. A failed attempt prints ngspice errors, which the script accepts
-* between the sweep's two markers.
+* level is solved again with the gmin of each attempt until the output
+* holds, as in solve.ctl. A DC sweep from one level to the next jumped to
+* the latched state. A failed attempt prints ngspice errors, which the
+* script accepts between the sweep's two markers.
 set levels = ( -0.2 -0.16 -0.12 -0.08 -0.04 0 0.04 0.08 0.12 0.16 0.2 )
 echo sweep levels $levels
 echo "sweep begin"
@@ -83,23 +82,12 @@ foreach value $levels
   let opposite = -half
   alter vprobe_p dc = $&half
   alter vprobe_n dc = $&opposite
-  let sweep_attempt = 0
+  let attempt = 0
   let holding = 0
   while holding = 0
-    let sweep_attempt = sweep_attempt + 1
-    if sweep_attempt = 1
-      option gmin=1e-14
-    end
-    if sweep_attempt = 2
-      option gmin=1e-13
-    end
-    if sweep_attempt = 3
-      option gmin=1e-15
-    end
-    if sweep_attempt = 4
-      option gmin=1e-12
-    end
-    if sweep_attempt > 4
+    let attempt = attempt + 1
+.include bench/gmin.ctl
+    if attempt > 4
       echo "Error: the loop does not hold the level $value"
       break
     end
@@ -111,7 +99,7 @@ foreach value $levels
     end
   end
   echo "transfer $value $&output $&error"
-  echo "transfer_attempts $value $&sweep_attempt"
+  echo "transfer_attempts $value $&attempt"
 end
 echo "sweep end"
 .endc

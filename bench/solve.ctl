@@ -8,18 +8,7 @@ let attempt = 0
 let solved = 0
 while solved = 0
   let attempt = attempt + 1
-  if attempt = 1
-    option gmin=1e-14
-  end
-  if attempt = 2
-    option gmin=1e-13
-  end
-  if attempt = 3
-    option gmin=1e-15
-  end
-  if attempt = 4
-    option gmin=1e-12
-  end
+.include bench/gmin.ctl
   if attempt > 4
     echo "Error: the held operating point stays latched"
     break
