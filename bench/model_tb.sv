@@ -19,6 +19,7 @@ module model_tb;
     real    sample;
     int     sample_count;
 
+    real    half_ns;
     real    frequency;
     real    amplitude;
     real    from_ns;
@@ -42,10 +43,15 @@ module model_tb;
 
     // Chopper clock and reset, as the transistor benches drive them
     initial begin
-        #50000;
+        if (!$value$plusargs("half_us=%f", half_ns)) begin
+            $display("Error: model_tb needs +half_us");
+            $finish(1);
+        end
+        half_ns = half_ns * 1.0e3;
+        #(2.0 * half_ns);
         forever begin
             clk = ~clk;
-            #25000;
+            #(half_ns);
         end
     end
 

@@ -246,12 +246,17 @@ proc midphase::read_options {path} {
 # Main
 # ------------------------------------------------------------------------------
 
+# The converter's timing and the readout's defaults
+proc midphase::defaults {} {
+    return [dict create signal v(out) half 25e-6 open 3e-6 close 22e-6 scale 1]
+}
+
 proc midphase::main {arguments} {
     if {[llength $arguments] < 2 || [llength $arguments] % 2} {
         error "usage: midphase.tcl gain|level FILE ?-option value ...?"
     }
     lassign $arguments mode path
-    set options [dict create signal v(out) half 25e-6 open 3e-6 close 22e-6 scale 1]
+    set options [defaults]
     set pairs [lrange $arguments 2 end]
     set index [lsearch -exact $pairs -read]
     if {$index >= 0} {

@@ -7,8 +7,6 @@ source [file join [file dirname [info script]] midphase.tcl]
 
 namespace eval model {
     variable signal_hz   1000.0
-    variable amplitude   2e-3
-    variable read_us     500.0
     variable thd_hz      400.0
     variable thd_from_us 1000.0
     variable thd_periods 40
@@ -373,10 +371,14 @@ proc model::figure_lines {parameters transistor_db model_db thd_dbc} {
 # Model run
 # ------------------------------------------------------------------------------
 
-proc model::write_parameters {parameters path} {
+# The model's parameters, and the converter window of the transistor readout
+proc model::write_parameters {parameters options path} {
     set items {}
     foreach name {GAIN CORNER_HZ POLE_HZ NL2 NL3 OFFSET_V OTA_OFFSET_V NOISE_DENSITY} {
         lappend items [format ".%s(%.9e)" $name [dict get $parameters $name]]
+    }
+    foreach {name key} {WINDOW_OPEN_NS open WINDOW_CLOSE_NS close} {
+        lappend items [format ".%s(%.9e)" $name [expr {[dict get $options $key] * 1e9}]]
     }
     set handle [open $path w]
     puts $handle "// Model parameters of one corner, written by scripts/model.tcl"
@@ -384,11 +386,12 @@ proc model::write_parameters {parameters path} {
     close $handle
 }
 
-proc model::run_model {folder frequency from_us periods name} {
-    variable amplitude
+# One record of the model's samples. The testbench clocks the model at the
+# readout's half-period.
+proc model::run_model {folder options frequency amplitude from_us periods name} {
     set record [file join $folder $name.dat]
-    set arguments [list +frequency=$frequency +amplitude=$amplitude +from_us=$from_us \
-        +periods=$periods +out=$record]
+    set arguments [list +half_us=[expr {[dict get $options half] * 1e6}] +frequency=$frequency \
+        +amplitude=$amplitude +from_us=$from_us +periods=$periods +out=$record]
     if {[catch {exec vvp -n [file join $folder model_tb.vvp] {*}$arguments 2>@1} log]} {
         error "model: the model run $name failed: $log"
     }
@@ -404,8 +407,6 @@ proc model::run_model {folder frequency from_us periods name} {
 
 proc model::main {} {
     variable signal_hz
-    variable amplitude
-    variable read_us
     variable thd_hz
     variable thd_from_us
     variable thd_periods
@@ -428,29 +429,32 @@ proc model::main {} {
     dict set held transfer [read_transfer $log]
 
     # transistor transient at 1 kHz, the gain bench's own deck
+    # The deck states its amplitude and read start in gain.read, and the model
+    # records take both from there.
     set deck [file join $folder model_tran.sp]
     write_deck [file join $root bench gain.sp] $header $netlist $root \
         [list ".param fsig=$signal_hz"] $deck
     run_ngspice $deck $folder model_tran
     lassign [midphase::read_wave [file join $folder gain.dat] out] times values
-    set options [dict create half 25e-6 open 3e-6 close 22e-6]
+    set options [midphase::defaults]
     foreach {key value} [midphase::read_options [file join $folder gain.read]] {
         dict set options [string trimleft $key -] $value
     }
     set transistor_db [dict get [midphase::gain $times $values $options] gain_db]
+    set amplitude [dict get $options ain]
     set from [dict get $options from]
     set output_dc [midphase::window_mean $times $values $options $from [expr {$from + 1.0 / $signal_hz}]]
 
     # model
     set parameters [parameters $held $output_dc]
-    write_parameters $parameters [file join $folder model_parameters.svh]
+    write_parameters $parameters $options [file join $folder model_parameters.svh]
     if {[catch {exec iverilog -g2012 -I $folder -o [file join $folder model_tb.vvp] \
             [file join $root bench model_tb.sv] [file join $root model eggmar_model.sv] 2>@1} log]} {
         error "model: iverilog failed: $log"
     }
-    set points [run_model $folder $signal_hz $read_us 1 model_1k]
-    set model_db [expr {20 * log10([amplitude $points $signal_hz [expr {$read_us * 1e-6}]] / $amplitude)}]
-    set points [run_model $folder $thd_hz $thd_from_us $thd_periods model_thd]
+    set points [run_model $folder $options $signal_hz $amplitude [expr {$from * 1e6}] 1 model_1k]
+    set model_db [expr {20 * log10([amplitude $points $signal_hz $from] / $amplitude)}]
+    set points [run_model $folder $options $thd_hz $amplitude $thd_from_us $thd_periods model_thd]
     set thd_dbc [thd $points $thd_hz $harmonics]
 
     puts [join [figure_lines $parameters $transistor_db $model_db $thd_dbc] \n]

@@ -251,3 +251,22 @@ test model_log_cut_sweep {
 test model_log_error_outside {
     expect {[string match "Error: Transient op failed*" [model::fatal_error [case_text model_error_outside.log]]]}
 }
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+# The model gets the converter window of the transistor readout, in ns.
+test model_parameter_file {
+    set parameters [model::parameters [held_case 1.7e-5 -3e-8 2.5e-6] 3e-4]
+    set path [file join [file dirname [info script]] .. build model_parameters_test.svh]
+    file mkdir [file dirname $path]
+    model::write_parameters $parameters [dict create open 3e-6 close 22e-6] $path
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    file delete $path
+    expect {[string first ".WINDOW_OPEN_NS(3.000000000e+03)" $text] > 0}
+    expect {[string first ".WINDOW_CLOSE_NS(2.200000000e+04)" $text] > 0}
+    expect {[string first ".GAIN(9.900000000e+01)" $text] > 0}
+}
