@@ -167,18 +167,15 @@ proc headroom::probe_lines {table top} {
         }
         lappend lines "echo \"MARGIN $name \$&least_$name\""
         if {$name in {xm1 xm2}} {
-            lappend lines "let gate_$name = 0"
-            foreach path $paths {
-                set device "@n.$top.$path.nsg13_lv_$type"
-                lappend lines "let gate_$name = gate_$name + $device\[igs\] + $device\[igd\] + $device\[igb\]"
+            foreach {sum label quantities} {gate GATE {igs igd igb} gm GM gm} {
+                lappend lines "let ${sum}_$name = 0"
+                foreach path $paths {
+                    set device "@n.$top.$path.nsg13_lv_$type"
+                    set terms [lmap quantity $quantities {string cat $device \[ $quantity \]}]
+                    lappend lines "let ${sum}_$name = ${sum}_$name + [join $terms { + }]"
+                }
+                lappend lines "echo \"$label $name \$&${sum}_$name\""
             }
-            lappend lines "echo \"GATE $name \$&gate_$name\""
-            lappend lines "let gm_$name = 0"
-            foreach path $paths {
-                set device "@n.$top.$path.nsg13_lv_$type"
-                lappend lines "let gm_$name = gm_$name + $device\[gm\]"
-            }
-            lappend lines "echo \"GM $name \$&gm_$name\""
         }
     }
     return $lines
@@ -246,14 +243,13 @@ proc headroom::figures {log table} {
         }
     }
     foreach name {xm1 xm2} {
-        if {![dict exists $gates $name] || ![string is double -strict [dict get $gates $name]]} {
-            error "headroom: the run printed no gate current for $name"
+        foreach {values what figure scale} [list $gates "gate current" gate_%s_pa 1e12 \
+                $transconductances transconductance gm_%s_us 1e6] {
+            if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
+                error "headroom: the run printed no $what for $name"
+            }
+            lappend figures [format "$figure = %.4g" $name [expr {[dict get $values $name] * $scale}]]
         }
-        lappend figures [format "gate_%s_pa = %.4g" $name [expr {[dict get $gates $name] * 1e12}]]
-        if {![dict exists $transconductances $name] || ![string is double -strict [dict get $transconductances $name]]} {
-            error "headroom: the run printed no transconductance for $name"
-        }
-        lappend figures [format "gm_%s_us = %.4g" $name [expr {[dict get $transconductances $name] * 1e6}]]
     }
     lappend figures [format "least_margin_mv = %.4g" $least]
     return $figures
