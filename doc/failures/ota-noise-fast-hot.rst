@@ -28,6 +28,17 @@ Attempts 3 to 5 were not kept. Attempt 3 took the saturation margin below
 raised tt and slow_cold by 0.1 and 0.5 nV/rtHz, which must close with margin.
 Attempt 5 gained 0.3 nV/rtHz for 9,000 um2 of gate area.
 
+Attempts 1, 2 and 4 each have a failure note of their own with its change,
+its split by device group at fast_hot and the run behind it:
+
+- 'Noise: the null loop on the tail leaves fast_hot at 33 nV/rtHz'
+- 'Noise: forward well bias on the input pair leaves fast_hot at 30.8 nV/rtHz'
+- 'Noise: a 525 um2 input pair leaves fast_hot near 30 nV/rtHz'
+
+Their figures were made again with the per-device bench. Attempt 1 gives
+33.0 nV/rtHz only with the pseudo-resistor bias of attempt 2, and attempt 4,
+applied to the current design, gives 29.9 nV/rtHz.
+
 2. Cause
 --------
 
@@ -54,10 +65,11 @@ falls with it, so attempts 4 and 5 of the original 700 um2 move the total by
 less than 1 nV/rtHz either way. The sinks carry the net DC gate current after
 the drain-overlap current has cancelled part of it, which is the least any
 DC null can carry. Without sinks, loads, pseudo-resistors and the rest, the
-pair alone gives 23.5 times 1.11, 26.1 nV/rtHz. The floor of this
-architecture at fast_hot is therefore about 26 nV/rtHz to 28 nV/rtHz, in
-line with the estimate of 25 nV/rtHz to 30 nV/rtHz, and the row cannot be
-met by sizing alone.
+pair alone gives 23.5 times 1.11, 26.1 nV/rtHz. The best input pair of the
+design review's sweep gives about 27.2 nV/rtHz with its sink, as the note
+on attempt 4 describes. The floor of this architecture at fast_hot is
+therefore about 26 nV/rtHz to 28 nV/rtHz, in line with the estimate of
+25 nV/rtHz to 30 nV/rtHz, and the row cannot be met by sizing alone.
 
 3. Fix
 ------
