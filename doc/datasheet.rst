@@ -177,7 +177,15 @@ Differential DC at the OTA outputs (mV)             within 100           -79.8 t
 ==================================================  ===================  ==========================
 
 The logic rows are run once, since logic simulation has no process corner.
-The flow times its own slow and fast corners.
+The flow times its own slow and fast corners. Four properties of the stock
+flow shape these figures. It writes one SPEF from one extraction corner, so
+the slow and fast timing share its RC. The platform's power grid script stops
+on a core under about 54 um a side, so the 81 cells sit in a 97 um by 95 um
+die at about 34% use. Its final report deletes the total-capacitance file in
+the folder that make runs from, so scripts/flow.tcl runs make from its own
+work folder. Its variables file sets the ABC clock period without the factor
+of 1000 of the platform's own line, which takes precedence, so ABC is given
+the right 50,000,000 ps.
 
 ==================================================  ==============  =========================================
 Row                                                 Limit           Result
@@ -298,8 +306,8 @@ Every row that is not met stands in signoff/pending with its reason. The
 noise row is missed at fast_hot (29.7 nV/rtHz against 25). The crossings
 outside the sign-off corners are recorded in the crossing record, where the
 input cascodes keep less than 50 mV of saturation margin at 85 C and
-1.08 V. The release run to 20 ms did not complete. The flow's timing uses
-one extraction corner for both timing corners.
+1.08 V. The release run to 20 ms did not complete. The kit's antenna rules
+find 10 items on rst of the core, which no check in make check runs yet.
 
 9. Runs
 =======
