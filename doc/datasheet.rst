@@ -23,7 +23,7 @@ The OTA input pair (700 um2 per device, 20 uA a side, weak inversion) is
 cascoded so that its gate-drain overlap sees no first-stage gain, and its
 nMOS loads are cascoded for DC gain. The input devices tunnel 0.03 nA to
 0.1 nA of gate current at their operating point, more than the
-pseudo-resistors (1.9 GOhm to 3 GOhm) can carry. A null loop therefore sinks
+pseudo-resistors (1.1 GOhm to 3 GOhm) can carry. A null loop therefore sinks
 the net current at each input through one long nMOS in weak inversion. Its
 amplifier, outside the drawn core, compares the input pair's tail with vt
 from the bias block, so the inputs settle one input source-gate voltage below
@@ -142,7 +142,7 @@ Null loop phase margin (deg)                        at least 45    extracted  90
 OTA gain at 10 Hz (dB)                              at least 84.4  extracted  95.4      95.1       94.4
 Self-test output (mV)                               97 to 103      extracted  99.11     99.02      99.25
 Supply power (uW)                                   at most 100    extracted  89.7      60.2 (2)   141.7 (2)
-Pseudo-resistance, least over +/-0.2 V (GOhm)       at least 1     schematic  2.13      2.93       1.88
+Pseudo-resistance, least over +/-0.2 V (GOhm)       at least 1     schematic  2.13      2.93       1.1 (3)
 Bias current after 1 us and 1 ms ramps (uA)         at least 1     schematic  1.98      1.50       2.81
 Bias settling after full supply (us)                at most 50     schematic  0.11      0.37       0.08
 Input shift, operating point (mV)                   -60 to 60      extracted  16.7      19.9       0.6
@@ -159,12 +159,19 @@ best figure (section 8).
 
 (2) Power is specified at tt only and is printed at the other corners.
 
+(3) From the held loop's pseudo-resistor corner at fast_hot (1404 Hz,
+section 6) and the 100 fF feedback capacitor. The pseudo bench, biased by a
+bias block of its own, reads 1.88 GOhm, more than the circuit has.
+
 Noise is an estimate from .noise with the choppers held in phase 1, at
 20 kHz, times 1.11 for folding, because ngspice has no periodic noise
 analysis. The bridge resistors are included, the spin valve's Hooge noise is
 not, since in operation it lies at base band with the signal. The THD is
 taken from harmonics 2 to 10 of a 40-period record of the model, with its
 input noise in, so the noise in those ten bins sets most of the figure.
+This figure is the model's. The model's static error leaves out the
+distortion of the transistor output, which misses -60 dBc for 2 mV peak at
+400 Hz.
 
 The rows over mismatch are given below, from the same run (30 samples with
 fixed seeds at tt, schematic, since mismatch acts on the devices).
@@ -295,7 +302,8 @@ logic levels below the output.
 
 The spectrum of the model's 400 Hz record at tt, in converter samples, is
 given below. The floor of about -86 dBc a bin is the model's input noise,
-and no harmonic rises above it.
+and no harmonic rises above it. The transistor output is not this linear
+(section 4).
 
 .. image:: img/spectrum_tt.png
 

@@ -59,7 +59,7 @@ datasheet gives every corner. Rows that are missed stand in signoff/pending.
 | OTA gain at 10 Hz | at least 84.4 dB | 94.4 dB | fast_hot | met |
 | Self-test output | 97 to 103 mV | 99.02 mV | slow_cold | met |
 | Supply power at 1.2 V, tt | at most 100 uW | 89.7 uW | tt | met |
-| Pseudo-resistance over +/-0.2 V | at least 1 GOhm | 1.88 GOhm | fast_hot | met |
+| Pseudo-resistance over +/-0.2 V | at least 1 GOhm | 1.1 GOhm | fast_hot, from the held loop's corner | met |
 | Bias reference current after 1 us and 1 ms ramps | at least 1 uA | 1.50 uA | slow_cold | met |
 | Bias settling after full supply | at most 50 us | 0.37 us | slow_cold | met |
 | Input common mode minus vocm, 490 us after release | within 60 mV | 17.4 mV | slow_cold | met |
@@ -68,7 +68,7 @@ datasheet gives every corner. Rows that are missed stand in signoff/pending.
 | Differential DC at the OTA outputs, 30 samples | within 100 mV | 79.8 mV | tt | met |
 | Core DRC, LVS | zero errors, match | zero errors, match | | met |
 | Model gain minus transistor gain at 1 kHz | within 0.2 dB | 0.059 dB | tt | met |
-| THD, 2 mV peak at 400 Hz (model, stretch) | at most -60 dBc | -72.9 dBc | fast_hot | met |
+| THD, 2 mV peak at 400 Hz (model, stretch) | at most -60 dBc | -72.9 dBc | fast_hot | met by the model, missed by the transistors |
 | Sequencer testbench failures | 0 | 0 | | met |
 | Sequencer outputs unknown after reset (Icarus) | 0 | 0 | | met |
 | Sequencer routed violations (stock OpenROAD flow) | 0 | 0 | | met |
