@@ -2,15 +2,19 @@ Eggmar whole circuit from power-up, 1 kHz bead signal
 * ==============================================================================
 * function.sp   Power-up, reset release and amplification
 * ==============================================================================
-* The supply ramps in 10 us and rst_n is released 100 us after it. The bias
-* must start by itself. Gain is read over one signal period at mid-phase and
-* power is the supply current averaged over the same 20 chopper periods. The
-* input common mode is printed 0.1 ms, 0.49 ms and 1.3 ms after release.
+* The supply ramps in tramp (10 us unless a row sets it) and rst_n is
+* released 100 us after it. The bias must start by itself. Gain is read over
+* one signal period at mid-phase, from about 490 us after release, and power
+* is the supply current averaged over the same 20 chopper periods. The input
+* common mode is printed 0.1 ms, 0.49 ms and 1.3 ms after release.
+* With latched=1 the run starts instead from an operating point solved with
+* the OTA inputs and outputs held at vdd, the second state of the loop.
 
 .param fsig=1000
 .param ain=2m
 .param trelease={tramp + 100u}
-.param tread=600u
+* read from the first chopper edge 490 us or more after release
+.param tread={25u*floor((trelease + 490u)/25u + 0.99)}
 .param tstop={tread + 1/fsig + 30u}
 .csparam tread={tread}
 .csparam early={trelease + 100u}
@@ -18,6 +22,7 @@ Eggmar whole circuit from power-up, 1 kHz bead signal
 .csparam tend={tread + 1/fsig}
 .csparam tstop={tstop}
 .csparam supply={vdd}
+.csparam latched_start={latched}
 .csparam signal_frequency={fsig}
 .csparam amplitude={ain}
 .include bench/harness.sp
@@ -34,7 +39,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) i(vsupply) v(xdut.xloop.xcore.xp) v(xdut.xloop.xcore.xn) v(xdut.xloop.vocm)
-tran 20n $&tstop 0 200n uic
+if latched_start > 0
+  tran 20n $&tstop 0 200n
+else
+  tran 20n $&tstop 0 200n uic
+end
 
 meas tran supply_current avg i(vsupply) from=$&tread to=$&tend
 let power = -supply_current * supply * 1e6

@@ -3,15 +3,19 @@
 * ==============================================================================
 * The including deck drives sig, st_short and st_inj and sets trelease.
 * Every run starts from zero supply with uic, because the operating point of
-* the closed loop has a second solution with the inputs near vdd.
+* the closed loop has a second solution with the inputs near vdd. A deck
+* that sets latched=1 starts from that solution instead, with the supply up
+* and the OTA inputs and outputs held at vdd while the operating point is
+* solved.
 
 .include spice/ccia.sp
 .include bench/sensor/bridge.sp
 
 .param tramp=10u
+.param latched=0
 
 * supply ramp and references
-vsupply  vdd 0 pwl(0 0 {tramp} {vdd})
+vsupply  vdd 0 pwl(0 {latched*vdd} {tramp} {vdd})
 vref_src vref_in 0 0.1
 * The reference is decoupled as on a board. A bare 50 Ohm source into a few
 * femtofarads of pin made a picosecond node that stalled the time step.
@@ -31,6 +35,10 @@ rrst     rst_in rst_n 1k
 xdut vdd 0 inp inn outp outn clk rst_n vref st_short st_inj ccia
 cload_p outp 0 2p
 cload_n outn 0 2p
+
+* latched start
+.ic v(xdut.xloop.xcore.xp)={latched*vdd} v(xdut.xloop.xcore.xn)={latched*vdd}
+.ic v(xdut.op)={latched*vdd} v(xdut.on)={latched*vdd}
 
 * solver
 * Mismatch samples and some corners stalled the time step at a chopper edge
