@@ -17,9 +17,10 @@ xbias vbp vbn vocm vg vt wb vdd 0 bias
 xrb  vt wb 0 rppd w=0.5u l=376u b=0
 xmbs wb vbn 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* resistor under test, reset switch held off
-xres a vocm vg rst vdd 0 pseudo_res
-rrst rst 0 1k
+* resistor under test, reset clamp held off
+xres a vocm vg rst rstb vocm vdd 0 pseudo_res
+rrst  rst  0   1k
+rrstb rstb vdd 1k
 vdiff a vocm dc 0
 
 .control

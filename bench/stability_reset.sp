@@ -2,8 +2,8 @@ Eggmar common-mode loop stability in reset
 * ==============================================================================
 * stability_reset.sp   Common-mode loop gain with rst_n low
 * ==============================================================================
-* In reset each OTA input is tied to the opposite output and the OTA shorts
-* its outputs, so only the common-mode loop is left to judge.
+* In reset both OTA inputs are clamped to vocm and the OTA shorts its
+* outputs, so only the common-mode loop is left to judge.
 
 .include bench/held.sp
 vsignal sig 0 0

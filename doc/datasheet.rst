@@ -38,7 +38,7 @@ The signal core (both choppers, the capacitor array, the OTA, the CMFB and
 the pseudo-resistors) is drawn by one Magic Tcl script from the kit's device
 generators, with the input pair interdigitated, the capacitors in one
 common-centroid array inside a ring of dummies, and the pseudo-resistors and
-CMFB pairs mirrored. The core is 1241 um by 149 um.
+CMFB pairs mirrored. The core is 1249 um by 149 um.
 
 .. image:: img/ccia_core_layout.png
 
@@ -54,7 +54,7 @@ vdd, vss      supply     1.08 V to 1.32 V
 inp, inn      input      bridge output, common mode 0 V to 0.3 V
 outp, outn    output     demodulated output, each loaded by 2 pF
 clk           input      20 kHz chopper clock, phase 1 while high
-rst_n         input      active low, shorts the feedback capacitors
+rst_n         input      active low, clamps the OTA inputs to vocm
 vref          input      100 mV self-test reference
 st_short      input      shorts the inputs (both input capacitors on inp)
 st_inj        input      injects 100 mV steps on one unit per side
@@ -81,10 +81,13 @@ done          output     high from the end of a sequence to the next start
 3.1 Normal mode
 ---------------
 
-rst_n must be held low while the supply ramps and for 100 us after it. In
-reset the pseudo-resistor switches short each feedback capacitor and the OTA
-shorts its own outputs and first-stage outputs, so only its common-mode loop
-runs and both inputs settle at the output common mode. Once rst_n is released
+rst_n must be held low while the supply ramps and for 100 us after it.
+Supply ramps from 1 us to 1 ms are covered (section 4). In reset a switch
+beside each pseudo-resistor clamps its OTA input to vocm, and the OTA shorts
+its own outputs and first-stage outputs, so only the common-mode loop of the
+OTA and the CMFB runs and the outputs settle at vocm. The clamp also brings
+back an amplifier whose inputs and outputs were left at vdd, the second
+state of the closed loop, within the 100 us of reset. Once rst_n is released
 the output follows 100 times the bridge signal, and OTA offset and 1/f noise
 appear only as a ripple at 20 kHz.
 

@@ -20,7 +20,7 @@ finding, and the table in section 2 names the test or run that now covers it.
 
 The table below lists every finding with its severity, the fix and the test or
 run that covers it. Runs marked "make" are outside CI and record their results
-in doc/.
+in doc/. S-1 was found by a bench run, not by a review.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +55,8 @@ in doc/.
      - After power-up the OTA inputs sit where charge put them and recover over
        milliseconds to hours.
      - blocks function
-     - Reset switch across each Cfb, driven from rst_n, which also holds the
-       sequencer idle. The benches hold rst_n low through the ramp and 100 us
+     - Reset switches clamp each OTA input to vocm, driven from rst_n, which
+       also holds the sequencer idle. The benches hold rst_n low through the ramp and 100 us
        after it.
      - function bench from a supply ramp at every corner
    * - DR-4
@@ -197,6 +197,12 @@ in doc/.
      - blocks selftest at a crossing
      - A0 of at least 84.4 dB at every corner and crossing.
      - stability (a0_db, beta_inverse), dc_gain row, ``make crossings``
+   * - S-1
+     - A 1 ms supply ramp leaves outputs, inputs and tail at vdd through
+       reset at slow_cold, and the output stays absent.
+     - blocks function
+     - Reset clamps the inputs to vocm, not to the outputs.
+     - powerup_gain, latched_start_gain
 
 3. Findings from simulation
 ===========================

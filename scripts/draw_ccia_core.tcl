@@ -20,6 +20,7 @@ set sizes {
     pseudo_res.xmd   pmos    0.15   10     1
     pseudo_res.xms   nmos    0.15   40     1
     pseudo_res.xsw   nmos    0.5    0.13   1
+    pseudo_res.xswp  pmos    0.15   0.72   1
     ota.XMtail       pmos    164    2      41
     ota.XM1          pmos    700    1      80
     ota.XMc1         pmos    112    1      16
@@ -789,7 +790,7 @@ set cursor [expr {max($cursor, [dict get $pin_x d2] + 2.0)}]
 fet XMnn     ota.XMnp
 fet XMd      ota.XMd
 fet XMns2    ota.XMns2
-foreach {device key} {xma xma xmb xma xmf xmf xmd xmd xms xms xsw xsw} {
+foreach {device key} {xma xma xmb xma xmf xmf xmd xmd xms xms xsw xsw xswp xswp} {
     fet xresn_$device pseudo_res.$key
 }
 fet XMc1     ota.XMc1
@@ -823,7 +824,7 @@ fet XMtail_a ota.XMtail {D -1 S 1 G -1} [expr {$tail_fingers - $tail_lower}]
 set cursor [expr {max($cursor, [dict get $pin_x d2] + 2.0)}]
 fet XMnp     ota.XMnp
 fet XMns1    ota.XMns1
-foreach {device key} {xma xma xmb xma xmf xmf xmd xmd xms xms xsw xsw} {
+foreach {device key} {xma xma xmb xma xmf xmf xmd xmd xms xms xsw xsw xswp xswp} {
     fet xresp_$device pseudo_res.$key
 }
 fet XMc2     ota.XMc1
@@ -855,7 +856,7 @@ set upper_end $cursor
 # Each net gets one channel track, listed from the bottom of the channel up.
 
 set nets {
-    op       {XMa1 G xchout_XN1P S xchout_XP1P S xchout_XN2N S xchout_XP2N S xresn_xmb D xresn_xsw S}
+    op       {XMa1 G xchout_XN1P S xchout_XP1P S xchout_XN2N S xchout_XP2N S xresn_xmb D}
     drive_p  {XM6 D XM8 D XCcp bottom XMsw1 D}
     outp     {xchout_XN1P D xchout_XP1P D xchout_XN2P D xchout_XP2P D}
     p1       {xchout_XN1P G xchout_XN1N G}
@@ -863,7 +864,7 @@ set nets {
     zp       {XRzp 2 XCcp top}
     s2       {XM6 S XM7 S XRs 1}
     x1       {XMc1 D XMc3 D XM6 G XRzp 1 XMsw2 D}
-    vocm     {XMa2 G XMb2 G}
+    vocm     {XMa2 G XMb2 G xresn_xsw S xresp_xsw S xresn_xswp S xresp_xswp S}
     sa       {XMta D XMa1 S XMa1 B XMa2 S XMa2 B}
     vss      {XMnn B XMd B XMns2 S XMns2 B xresn_xmf B xresn_xms S xresn_xms B
               xresn_xsw B XMc3 B XM3a_0 S XM3a_0 B XM3a_1 S XM3a_1 B XM3a_2 S XM3a_2 B
@@ -878,17 +879,18 @@ set nets {
     yr       {XMcr S XMlr D XMlr G}
     cmc      {XM3b G XM4b G XMa1 D XMb1 D XMdc D XMdc G}
     rst      {xresn_xsw G xresp_xsw G XMsw1 G XMsw2 G}
+    rstb     {xresn_xswp G xresp_xswp G}
     vg       {xresn_xms G xresp_xms G}
     resn_drive  {xresn_xma G xresn_xmb G xresn_xmf S xresn_xms D}
     resn_common {xresn_xma S xresn_xma B xresn_xmb S xresn_xmb B xresn_xmf G}
     resn_follow {xresn_xmf D xresn_xmd D xresn_xmd G}
     ns       {XMnn S XMnp S XMd S XMns1 D XMns2 D XMns2 G}
     nul      {XMnn G XMnp G XMd D XMd G}
-    xn       {XMnn D xresn_xma D xresn_xsw D}
+    xn       {XMnn D xresn_xma D xresn_xsw D xresn_xswp D}
     d1       {XMc1 S XMc1 B}
     tail     {XMtail_a D XMtail_b D XRb 1}
     d2       {XMc2 S XMc2 B}
-    xp       {XMnp D xresp_xma D xresp_xsw D}
+    xp       {XMnp D xresp_xma D xresp_xsw D xresp_xswp D}
     vbn      {XMbs G}
     pcas     {XMc1 G XMc2 G XMb D XMb G XMbs D}
     wb       {XRb 2 XMb S XMb B}
@@ -899,7 +901,8 @@ set nets {
     vbp      {XMtail_a G XMtail_b G XMbt G XMbc G XMns1 G XM8 G XM9 G XMta G XMtb G}
     vdd      {XMtail_a S XMtail_a B XMtail_b S XMtail_b B XMbt S XMbt B XMbc S XMbc B
               XMns1 S XMns1 B XM8 S XM8 B XM9 S XM9 B XMta S XMta B XMtb S XMtb B
-              xresn_xmd S xresn_xmd B xresp_xmd S xresp_xmd B xchout_XP1P B xchout_XP1N B
+              xresn_xmd S xresn_xmd B xresp_xmd S xresp_xmd B xresn_xswp B xresp_xswp B
+              xchout_XP1P B xchout_XP1N B
               xchout_XP2P B xchout_XP2N B}
     y2       {XMc4 S XM4a_0 D XM4a_1 D XM4a_2 D XM4b D}
     sb       {XMtb D XMb1 S XMb1 B XMb2 S XMb2 B}
@@ -909,7 +912,7 @@ set nets {
     p2b      {xchout_XP2P G xchout_XP2N G}
     outn     {xchout_XN1N D xchout_XP1N D xchout_XN2N D xchout_XP2N D}
     drive_n  {XM7 D XM9 D XCcn bottom XMsw1 S}
-    on       {XMb1 G xchout_XN1N S xchout_XP1N S xchout_XN2P S xchout_XP2P S xresp_xmb D xresp_xsw S}
+    on       {XMb1 G xchout_XN1N S xchout_XP1N S xchout_XN2P S xchout_XP2P S xresp_xmb D}
 }
 
 # entries from the input pair, the capacitor array and the chopper edge
@@ -957,7 +960,7 @@ foreach {net members} $nets {
 # Ports
 # ------------------------------------------------------------------------------
 
-foreach net {vdd vss outp outn p1 p2 p1b p2b rst vbp vbn vocm vg drive_p drive_n op on tail nul wb} {
+foreach net {vdd vss outp outn p1 p2 p1b p2b rst rstb vbp vbn vocm vg drive_p drive_n op on tail nul wb} {
     port_label $net m5 {*}$trunk($net)
 }
 port_label inp m5 8 70.6

@@ -21,14 +21,15 @@ xloop vdd vss inp inn outp outn clk rst_n vref st_short st_inj op on op on
 
 * bias and clocks
 xbias  vbp vbn vocm vg vt wb vdd vss bias
-xclk   clk rst_n st_short st_inj ga gb gc gd p1 p2 p1b p2b sp sn rst vdd vss clkgen
+xclk   clk rst_n st_short st_inj ga gb gc gd p1 p2 p1b p2b sp sn rst rstb vdd vss
++ clkgen
 
 * self-test driver
 xinj   vref tp tn sp sn vdd vss st_drv
 
 * signal core
-xcore  vdd vss inp inn outp outn ga gb gc gd p1 p2 p1b p2b rst vbp vbn vocm vg
-+ tp tn drive_p drive_n op on tail nul wb ccia_core
+xcore  vdd vss inp inn outp outn ga gb gc gd p1 p2 p1b p2b rst rstb vbp vbn vocm
++ vg tp tn drive_p drive_n op on tail nul wb ccia_core
 
 * input current null
 xnul   tail vt nul_drive rst vbn vdd vss nulamp

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt clkgen clk rst_n st_short st_inj ga gb gc gd p1 p2 p1b p2b sp sn rst
-+ vdd vss
++ rstb vdd vss
 
 * ------------------------------------------------------------------------------
 * Input buffers
@@ -78,5 +78,6 @@ CWO4  p2b    vss 10f
 CWSP  sp     vss 5f
 CWSN  sn     vss 5f
 CWRS  rst    vss 10f
+CWRB  rstb   vss 10f
 
 .ends clkgen

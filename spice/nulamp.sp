@@ -33,8 +33,8 @@ XNbo    nul   nb    vss   vss   sg13_lv_nmos w=4u  l=2u ng=2 as=1.36p ad=0.76p p
 * ------------------------------------------------------------------------------
 * Reset
 * ------------------------------------------------------------------------------
-* In reset the OTA inputs are tied to its outputs and the loop is open, so
-* the sink diode is pulled below its source and the loop starts from zero on
+* In reset the OTA inputs are clamped to vocm and the loop is open, so the
+* sink diode is pulled below its source and the loop starts from zero on
 * release.
 XMr     nul   rst   vss   vss   sg13_lv_nmos w=1u  l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

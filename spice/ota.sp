@@ -134,12 +134,11 @@ XCcn9   zn    outn  cap_cmim w=8.11u l=8.11u
 * ------------------------------------------------------------------------------
 * Reset switches
 * ------------------------------------------------------------------------------
-* With rst high each input is tied to the opposite output through the reset
-* switch of its pseudo-resistor, so the differential loop is removed here and
-* only the common-mode loop runs. The output short is wide because the
-* second-stage mismatch current through it leaves a differential on the
-* inputs, which the closed loop multiplies by 100 at release and the
-* pseudo-resistors then bleed off over about a millisecond.
+* With rst high the pseudo-resistors clamp both inputs to vocm, and these
+* shorts remove the differential loop, so only the common-mode loop runs. The
+* output short is wide, because the second-stage mismatch current through it
+* leaves a differential across the feedback capacitors, which the
+* pseudo-resistors bleed off over about a millisecond after release.
 
 XMsw1   outp  rst   outn  vss   sg13_lv_nmos w=10u  l=0.13u ng=2 as=3.4p  ad=1.9p  ps=21.36u pd=10.76u
 XMsw2   x1    rst   x2    vss   sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

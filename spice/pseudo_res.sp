@@ -2,7 +2,7 @@
 * pseudo_res.sp   Follower-biased pMOS pseudo-resistor with reset
 * ==============================================================================
 
-.subckt pseudo_res a b vg rst vdd vss
+.subckt pseudo_res a b vg rst rstb vcm vdd vss
 
 * ------------------------------------------------------------------------------
 * Back-to-back pair
@@ -21,8 +21,13 @@ xmd  follow follow vdd   vdd sg13_lv_pmos w=0.15u l=10u  as=0.051p ad=0.051p ps=
 xms  drive  vg     vss   vss sg13_lv_nmos w=0.15u l=40u  as=0.051p ad=0.051p ps=0.98u pd=0.98u $ same as replica
 
 * ------------------------------------------------------------------------------
-* Reset switch
+* Reset clamp
 * ------------------------------------------------------------------------------
-xsw  a     rst   b      vss    sg13_lv_nmos w=0.5u  l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ below 10 kOhm at slow_cold
+* In reset a is held at vcm, not at an output. Tied to an output, the input
+* closed a positive common-mode loop that a slow supply ramp could latch
+* with the inputs and outputs at vdd. The pMOS pulls a down from vdd, where
+* the nMOS has little gate drive left.
+xsw  a     rst   vcm    vss    sg13_lv_nmos w=0.5u  l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ pulls a up from vss
+xswp a     rstb  vcm    vdd    sg13_lv_pmos w=0.15u l=0.72u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ narrow, its gate overlap leaks into a
 
 .ends pseudo_res
