@@ -2,8 +2,9 @@
 * gmin.ctl   gmin of each attempt at a held operating point
 * ==============================================================================
 * The including loop counts its attempts in the vector attempt and gives up
-* after the fourth. Each gmin changes the path of gmin stepping, not the
-* solution.
+* after attempt_limit of them. Each gmin changes the path of gmin stepping,
+* not the solution.
+let attempt_limit = 6
 if attempt = 1
   option gmin=1e-14
 end
@@ -15,4 +16,10 @@ if attempt = 3
 end
 if attempt = 4
   option gmin=1e-12
+end
+if attempt = 5
+  option gmin=3e-14
+end
+if attempt = 6
+  option gmin=1e-16
 end

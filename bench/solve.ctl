@@ -9,7 +9,7 @@ let solved = 0
 while solved = 0
   let attempt = attempt + 1
 .include bench/gmin.ctl
-  if attempt > 4
+  if attempt > attempt_limit
     echo "Error: the held operating point stays latched"
     break
   end

@@ -37,3 +37,15 @@ solve.ctl until the output holds minus the level within 10 mV plus 10%.
 scripts/model.tcl accepts ngspice's errors from the failed attempts between
 the sweep's markers, and fails the run if every attempt at a level fails.
 The log records the attempts of each level.
+
+4. Retry from a failed attempt
+------------------------------
+
+After the reset clamp was added, the level -0.12 V at slow_cold failed
+every attempt in the clean-clone make check, and six gmin values in turn
+failed as well (``signoff sim ... model --corner slow_cold``). The first
+failed attempt left a state of not-a-number node voltages, and each later
+attempt started from it, while the same level solved from the held
+operating point converged at the first attempt with a gmin of 3e-14. A
+retry now resets the circuit and sets the level again, and the level holds
+at its second attempt in a copy of the deck.
