@@ -167,10 +167,17 @@ proc midphase::gain {times values options} {
 
     set points [samples $times $values $from $to $half [dict get $options open] [dict get $options close]]
     lassign [tone $points $fsig $from] inphase quadrature
-    if {$inphase <= 0} {
-        error "midphase: output is inverted or absent (in-phase amplitude $inphase)"
-    }
     set amplitude [expr {hypot($inphase, $quadrature)}]
+
+    # An output smaller than the input is read as absent, and its gain is
+    # printed, so that a dead amplifier fails its row on a figure. A larger
+    # output with no in-phase part is inverted, a wiring or sign fault.
+    if {$inphase <= 0 && $amplitude >= $ain} {
+        error "midphase: output is inverted (in-phase amplitude $inphase)"
+    }
+    if {$amplitude == 0} {
+        error "midphase: the output holds no tone at all"
+    }
 
     set pi [expr {acos(-1)}]
     set sines {}

@@ -83,6 +83,21 @@ test "inverted output fails" {
     expect {[lindex $result 0] eq "failed"}
 }
 
+test "absent output gives its gain, whatever its sign" {
+    synthetic $folder/absent.dat -2e-6 1000 2.2e-3
+    set result [figures [list gain $folder/absent.dat -fsig 1000 -ain 2e-3 -from 1e-3]]
+    near [dict get $result gain_db] -60.0 0.05
+    synthetic $folder/faint.dat 4e-6 1000 2.2e-3
+    set result [figures [list gain $folder/faint.dat -fsig 1000 -ain 2e-3 -from 1e-3]]
+    near [dict get $result gain_db] -53.98 0.05
+}
+
+test "flat output fails" {
+    synthetic $folder/flat.dat 0.0 1000 2.2e-3
+    set result [figures [list gain $folder/flat.dat -fsig 1000 -ain 2e-3 -from 1e-3]]
+    expect {[lindex $result 0] eq "failed"}
+}
+
 test "level reads the window mean and scales it" {
     synthetic $folder/level.dat 0.0 1000 1.2e-3 0.0 0.05
     set result [figures [list level $folder/level.dat -from 1e-4 -to 1.1e-3 -name selftest_mv -scale 1e3]]
