@@ -8,15 +8,15 @@ module eggmar_model #(
     // Closed loop
     // The defaults are the typical corner's parameters from the model bench
     // on the extracted core. The model bench passes each corner's own.
-    parameter real GAIN            = 99.34,
-    parameter real CORNER_HZ       = 797.0,
-    parameter real POLE_HZ         = 506.0e3,
-    parameter real NL2             = 8.3e-9,
-    parameter real NL3             = 3.6e-4,
+    parameter real GAIN            = 99.44,
+    parameter real CORNER_HZ       = 798.0,
+    parameter real POLE_HZ         = 506.2e3,
+    parameter real NL2             = 6.1e-8,
+    parameter real NL3             = 3.5e-4,
 
     // Errors referred to the input, and the OTA's own output offset
-    parameter real OFFSET_V        = 3.0e-6,
-    parameter real OTA_OFFSET_V    = -0.16e-3,
+    parameter real OFFSET_V        = 3.6e-6,
+    parameter real OTA_OFFSET_V    = -0.02e-3,
     parameter real NOISE_DENSITY   = 21.5e-9,
     parameter int  SEED            = 1,
 
