@@ -133,26 +133,28 @@ core at the same corner.
 ==================================================  =============  =========  ========  =========  ========
 Row                                                 Limit          Source     tt        slow_cold  fast_hot
 ==================================================  =============  =========  ========  =========  ========
-Gain, 2 mV peak, 200 Hz (dB)                        39.5 to 40.5   extracted  39.88     39.88      39.89
-Gain, 2 mV peak, 1 kHz (dB)                         39.5 to 40.5   extracted  39.87     39.87      39.89
-Gain, 2 mV peak, 2 kHz (dB)                         39.5 to 40.5   extracted  39.86     39.86      39.88
-Whole circuit from power-up, 1 kHz (dB)             39.5 to 40.5   extracted  39.87     39.87      39.89
-Input noise at 20 kHz, estimate (nV/rtHz)           at most 25     extracted  23.8      22.0       29.7 (1)
-Differential phase margin (deg)                     at least 55    extracted  98.8      99.4       96.9
-Common-mode phase margin (deg)                      at least 45    extracted  56.1      63.1       49.2
-Common-mode phase margin in reset (deg)             at least 45    extracted  68.5      67.4       69.4
+Gain, 2 mV peak, 200 Hz (dB)                        39.5 to 40.5   extracted  39.88     39.88      39.90
+Gain, 2 mV peak, 1 kHz (dB)                         39.5 to 40.5   extracted  39.87     39.87      39.90
+Gain, 2 mV peak, 2 kHz (dB)                         39.5 to 40.5   extracted  39.86     39.87      39.89
+Whole circuit from power-up, 1 kHz (dB)             39.5 to 40.5   extracted  39.87     39.88      39.90
+Same, 1 us and 1 ms supply ramps (dB)               39.5 to 40.5   extracted  39.87     39.88      39.90
+Same, started latched at vdd (dB)                   39.5 to 40.5   extracted  39.87     39.88      39.90
+Input noise at 20 kHz, estimate (nV/rtHz)           at most 25     extracted  23.9      22.0       29.7 (1)
+Differential phase margin (deg)                     at least 55    extracted  98.6      99.3       96.7
+Common-mode phase margin (deg)                      at least 45    extracted  56.4      63.0       49.8
+Common-mode phase margin in reset (deg)             at least 45    extracted  55.7      62.3       48.9
 Null loop phase margin (deg)                        at least 45    extracted  90.9      91.7       92.5
 OTA gain at 10 Hz (dB)                              at least 84.4  extracted  95.4      95.1       94.4
-Self-test output (mV)                               97 to 103      extracted  99.11     99.02      99.25
-Supply power (uW)                                   at most 100    extracted  89.7      60.2 (2)   141.7 (2)
-Pseudo-resistance, least over +/-0.2 V (GOhm)       at least 1     schematic  2.13      2.93       1.1 (3)
+Self-test output (mV)                               97 to 103      extracted  99.09     98.94      99.34
+Supply power (uW)                                   at most 100    extracted  89.7      60.3 (2)   141.7 (2)
+Pseudo-resistance, least over +/-0.2 V (GOhm)       at least 1     schematic  2.15      2.93       1.1 (3)
 Bias current after 1 us and 1 ms ramps (uA)         at least 1     schematic  1.98      1.50       2.81
 Bias settling after full supply (us)                at most 50     schematic  0.11      0.37       0.08
 Input shift, operating point (mV)                   -60 to 60      extracted  16.7      19.9       0.6
-Input shift 0.49 ms after release (mV)              -60 to 60      extracted  17.2      17.4       2.0
+Input shift 0.49 ms after release (mV)              -60 to 60      extracted  1.9       -0.2       -2.0
 Least saturation margin, OTA signal path (mV)       at least 50    extracted  75.5      57.1       56.4
-Model gain minus transistor gain, 1 kHz (dB)        within 0.2     model      0.059     0.050      0.030
-THD, 2 mV peak, 400 Hz (dBc, stretch)               at most -60    model      -74.7     -75.3      -72.9
+Model gain minus transistor gain, 1 kHz (dB)        within 0.2     model      0.071     0.057      0.034
+THD, 2 mV peak, 400 Hz (dBc, stretch)               at most -60    model      -74.7     -75.7      -72.9
 ==================================================  =============  =========  ========  =========  ========
 
 (1) Missed. The input pair's own gate-current shot noise sets a floor near
@@ -162,9 +164,9 @@ best figure (section 8).
 
 (2) Power is specified at tt only and is printed at the other corners.
 
-(3) From the held loop's pseudo-resistor corner at fast_hot (1404 Hz,
+(3) From the held loop's pseudo-resistor corner at fast_hot (1406 Hz,
 section 6) and the 100 fF feedback capacitor. The pseudo bench, biased by a
-bias block of its own, reads 1.88 GOhm, more than the circuit has.
+bias block of its own, reads 1.67 GOhm, more than the circuit has.
 
 Noise is an estimate from .noise with the choppers held in phase 1, at
 20 kHz, times 1.11 for folding, because ngspice has no periodic noise
@@ -182,8 +184,8 @@ fixed seeds at tt, schematic, since mismatch acts on the devices).
 ==================================================  ===================  ==========================
 Row                                                 Limit                30 samples at tt
 ==================================================  ===================  ==========================
-Residual input offset, mean and 3 sigma (uV)        within 100           -13.7 to 12.8
-Differential DC at the OTA outputs (mV)             within 100           -79.8 to 25.0
+Residual input offset, mean and 3 sigma (uV)        within 100           -3.2 to 2.2
+Differential DC at the OTA outputs (mV)             within 100           -11.1 to 7.0
 ==================================================  ===================  ==========================
 
 The logic rows are run once, since logic simulation has no process corner.
@@ -200,7 +202,7 @@ the right 50,000,000 ps.
 ==================================================  ==============  =========================================
 Row                                                 Limit           Result
 ==================================================  ==============  =========================================
-Sequencer testbench failures                        0               0 (self-test step 99.38 mV in the model)
+Sequencer testbench failures                        0               0 (self-test step 99.48 mV in the model)
 Outputs unknown after reset (Icarus)                0               0
 Routed violations, stock OpenROAD flow              0               0
 Worst setup slack, slow and fast, 5% derate (ns)    at least 0      39999.10 (slow)
@@ -258,16 +260,16 @@ the run named in section 9, on the extracted core.
 =========================================  ==========  ==========  ==========
 Parameter                                  tt          slow_cold   fast_hot
 =========================================  ==========  ==========  ==========
-Mid-band closed-loop gain (V/V)            99.34       99.17       99.55
-Pseudo-resistor corner (Hz)                797         532         1404
+Mid-band closed-loop gain (V/V)            99.44       99.27       99.67
+Pseudo-resistor corner (Hz)                798         533         1406
 Closed-loop pole (kHz)                     506         398         633
 Input noise, held, before x1.11 (nV/rtHz)  21.5        19.8        26.7
-Input offset (uV)                          3.0         3.7         1.6
-OTA output offset (mV)                     -0.16       0.82        -0.07
-Static OTA gain (dB)                       95.4        95.1        94.4
-Cubic term NL3 (1/V2)                      3.5e-4      3.8e-4      5.4e-4
-Model gain, 1 kHz (dB)                     39.932      39.924      39.925
-Transistor gain, 1 kHz (dB)                39.873      39.874      39.895
+Input offset (uV)                          3.6         4.5         1.5
+OTA output offset (mV)                     -0.02       0.17        -0.26
+Static OTA gain (dB)                       95.4        95.5        94.4
+Cubic term NL3 (1/V2)                      3.5e-4      3.3e-3      5.4e-4
+Model gain, 1 kHz (dB)                     39.942      39.932      39.935
+Transistor gain, 1 kHz (dB)                39.871      39.875      39.901
 =========================================  ==========  ==========  ==========
 
 The default parameters of the module are those of tt. The sequencer's
@@ -328,13 +330,16 @@ The runs behind this datasheet are named below.
 =====================================  ===================================================
 Run                                    Figures
 =====================================  ===================================================
-make check on commit 559baab           sections 4 and 6, every corner and sample
-make noise-groups, an earlier commit  section 5
+make check on commit a6aa5df           sections 4 and 6, every corner and sample
+sequencer testbench on commit bd0a048  section 4, the model's self-test step
+make layout-plot on commit 6471aa3     section 1
+make noise-groups, an earlier commit   section 5
 make plots, before commit 1998009      section 7
 =====================================  ===================================================
 
 The make check run was .ci/run on a clean clone with an empty HOME. It took
-23 minutes on 8 cores and ended SIGNOFF OPEN for both configurations, with
-the noise rows as the only open rows. The plots were made with the circuit
-and benches of commit 559baab, before their scripts were committed in
-1998009.
+36 minutes on 8 cores and ended SIGNOFF OPEN for both configurations, with
+the noise rows as the only open rows. The plots of section 7 were made with
+the circuit and benches of commit 559baab, before their scripts were
+committed in 1998009, and show normal operation, which the later reset
+clamp does not change.

@@ -49,25 +49,27 @@ datasheet gives every corner. Rows that are missed stand in signoff/pending.
 | Closed-loop gain, 2 mV peak, 200 Hz to 2 kHz | 39.5 to 40.5 dB | 39.86 dB | tt, 2 kHz | met |
 | Whole circuit from power-up, 1 kHz (tt) | 39.5 to 40.5 dB | 39.87 dB | tt | met |
 | Whole circuit from power-up, 1 kHz | 39.5 to 40.5 dB | 39.87 dB | tt | met |
-| Input noise at 20 kHz, times 1.11 (estimate) | at most 25 nV/rtHz | 29.7 nV/rtHz | fast_hot (23.8 at tt, 22.0 at slow_cold) | missed |
+| The same from 1 us and 1 ms supply ramps | 39.5 to 40.5 dB | 39.87 dB | tt | met |
+| The same started latched, inputs and outputs at vdd | 39.5 to 40.5 dB | 39.87 dB | tt | met |
+| Input noise at 20 kHz, times 1.11 (estimate) | at most 25 nV/rtHz | 29.7 nV/rtHz | fast_hot (23.9 at tt, 22.0 at slow_cold) | missed |
 | The same on the drawn core alone (ccia_core) | at most 25 nV/rtHz | 29.7 nV/rtHz | fast_hot | missed |
-| Residual input offset, mean and 3 sigma, 30 samples | within 100 uV | 13.7 uV | tt | met |
-| Differential phase margin, choppers held | at least 55 deg | 96.9 deg | fast_hot | met |
-| Common-mode phase margin | at least 45 deg | 49.2 deg | fast_hot | met |
-| Common-mode phase margin in reset | at least 45 deg | 67.4 deg | slow_cold | met |
+| Residual input offset, mean and 3 sigma, 30 samples | within 100 uV | 3.2 uV | tt | met |
+| Differential phase margin, choppers held | at least 55 deg | 96.7 deg | fast_hot | met |
+| Common-mode phase margin | at least 45 deg | 49.8 deg | fast_hot | met |
+| Common-mode phase margin in reset | at least 45 deg | 48.9 deg | fast_hot | met |
 | Null loop phase margin | at least 45 deg | 90.9 deg | tt | met |
 | OTA gain at 10 Hz | at least 84.4 dB | 94.4 dB | fast_hot | met |
-| Self-test output | 97 to 103 mV | 99.02 mV | slow_cold | met |
+| Self-test output | 97 to 103 mV | 98.94 mV | slow_cold | met |
 | Supply power at 1.2 V, tt | at most 100 uW | 89.7 uW | tt | met |
 | Pseudo-resistance over +/-0.2 V | at least 1 GOhm | 1.1 GOhm | fast_hot, from the held loop's corner | met |
 | Bias reference current after 1 us and 1 ms ramps | at least 1 uA | 1.50 uA | slow_cold | met |
 | Bias settling after full supply | at most 50 us | 0.37 us | slow_cold | met |
-| Input common mode minus vocm, 490 us after release | within 60 mV | 17.4 mV | slow_cold | met |
+| Input common mode minus vocm, 490 us after release | within 60 mV | 2.0 mV | fast_hot | met |
 | Input common mode minus vocm, operating point | within 60 mV | 19.9 mV | slow_cold | met |
 | Least saturation margin, OTA signal path | at least 50 mV | 56.4 mV | fast_hot | met |
-| Differential DC at the OTA outputs, 30 samples | within 100 mV | 79.8 mV | tt | met |
+| Differential DC at the OTA outputs, 30 samples | within 100 mV | 11.1 mV | tt | met |
 | Core DRC, LVS | zero errors, match | zero errors, match | | met |
-| Model gain minus transistor gain at 1 kHz | within 0.2 dB | 0.059 dB | tt | met |
+| Model gain minus transistor gain at 1 kHz | within 0.2 dB | 0.071 dB | tt | met |
 | THD, 2 mV peak at 400 Hz (model, stretch) | at most -60 dBc | -72.9 dBc | fast_hot | met by the model, missed by the transistors |
 | Sequencer testbench failures | 0 | 0 | | met |
 | Sequencer outputs unknown after reset (Icarus) | 0 | 0 | | met |
