@@ -72,9 +72,8 @@ wrdata model_noise.dat inoise_spectrum
 * level is solved again with the gmin of each attempt until the output
 * holds, as in solve.ctl. A DC sweep from one level to the next jumped to
 * the latched state. A failed attempt prints ngspice errors, which the
-* script accepts between the sweep's two markers. A retry starts from the
-* reset circuit and its nodesets, because a failed attempt leaves a state
-* that led every later attempt astray.
+* script accepts between the sweep's two markers. A retry resets the
+* circuit (gmin.ctl), so the level is set again on every attempt.
 set levels = ( -0.2 -0.16 -0.12 -0.08 -0.04 0 0.04 0.08 0.12 0.16 0.2 )
 echo sweep levels $levels
 echo "sweep begin"
@@ -82,18 +81,13 @@ foreach value $levels
   let level = $value
   let half = level / 2
   let opposite = -half
-  alter vprobe_p dc = $&half
-  alter vprobe_n dc = $&opposite
   let attempt = 0
   let holding = 0
   while holding = 0
     let attempt = attempt + 1
-    if attempt > 1
-      reset
-      alter vprobe_p dc = $&half
-      alter vprobe_n dc = $&opposite
-    end
 .include bench/gmin.ctl
+    alter vprobe_p dc = $&half
+    alter vprobe_n dc = $&opposite
     if attempt > attempt_limit
       echo "Error: the loop does not hold the level $value"
       break
