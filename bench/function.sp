@@ -13,7 +13,8 @@ Eggmar whole circuit from power-up, 1 kHz bead signal
 .param fsig=1000
 .param ain=2m
 .param trelease={tramp + 100u}
-* read from the first chopper edge 490 us or more after release
+* read from the first chopper edge 490 us or more after release, rounded
+* down to the edge when it lies within 0.25 us below it
 .param tread={25u*floor((trelease + 490u)/25u + 0.99)}
 .param tstop={tread + 1/fsig + 30u}
 .csparam tread={tread}
